@@ -1,0 +1,50 @@
+PYTHON ?= python3
+CONFIG := signoff/abalone_file.toml
+CORNER ?= tt
+
+.PHONY: all setup sequencer netlists generated sizes test smoke sim signoff powerup clean
+
+all: sequencer
+
+# SETUP
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# SEQUENCER
+build/sequencer/sequencer.spice: rtl/sequencer.sv synth/sequencer.ys scripts/netlist_to_spice.py
+	mkdir -p build/sequencer
+	TMPDIR=/tmp TERM=xterm yosys -q -s synth/sequencer.ys -l build/sequencer/yosys.log
+	$(PYTHON) scripts/netlist_to_spice.py build/sequencer/sequencer.json build/sequencer/sequencer.spice
+
+sequencer: build/sequencer/sequencer.spice
+
+# GENERATED NETLISTS AND BENCHES
+netlists:
+	$(PYTHON) scripts/make_netlists.py
+	$(PYTHON) scripts/make_benches.py
+
+# The committed outputs must equal what their generators write now.
+generated: netlists
+	git diff --exit-code -- cells/array.sp cells/abalone_file.sp benches/
+
+# DECODER SIZES
+sizes:
+	signoff sim $(CONFIG) gate_delay --corner tt > build/gate_delay.txt
+	$(PYTHON) scripts/logical_effort.py build/signoff/abalone_file.sim.gate_delay/spec/gate_delay/tt/run.log > doc/decoder_sizes.txt
+
+# TESTS
+test: setup sequencer
+	$(PYTHON) -m pytest -q tests
+
+# MAIN JOB
+smoke: setup sequencer
+	signoff sim $(CONFIG) smoke --corner tt
+
+sim: sequencer
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: sequencer
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. They worked concrete cases through it and reported
+faults they could show. A second reading of the plan and the specification added
+three cases (S1 to S3). The table keeps the failing case, its severity, the fix and
+the test or run that covers it. A covering run that is not built yet is listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The sequencer was clocked at 100 MHz through power-down. A kit flop costs
+       about 0.05 pJ a cycle at the fast corner, so four to six flops draw 10 to
+       18 uA against the 1.5 uA limit.
+     - fatal
+     - The sequencer clock is CLK OR ASLEEP through one kit OR2. ASLEEP rises
+       with the headers turning off and falls as soon as PD falls.
+     - powerdown bench, with CLK running at 100 MHz while it averages the rail
+       currents
+   * - R2
+     - Wake-up was counted from edge 0, but PD falls just after the edge before
+       it, so release to data took about 33.7 ns at slow.
+     - serious
+     - The weak header follows PD directly, the strong bank turns on at edge 0,
+       the clamps open and READY rises at the following CLK fall, and the first
+       access is sampled at edge 1.
+     - wakeup bench at every corner, timed from the 50% fall of PD launched
+       just after a CLK rise
+   * - R3
+     - A write sampled while READY was low was still performed, because READY
+       rose at the CLK fall that opens that write's phase. A retained word was
+       overwritten.
+     - serious
+     - WE and RE are ANDed with READY ahead of their flop and latch, so an access
+       is qualified at the edge that samples it. GUARD also gates both wordline
+       enables.
+     - wakeup bench writes a retained word at the entry edge after PD (READY
+       low) and at edge 0, and reads the old data back
+   * - R4
+     - RD was driven to 0 in every cycle without a read, because the output latch
+       opened whenever CLK was high.
+     - serious
+     - The output latch opens only in the high phase of a cycle whose latched RE
+       is set.
+     - march bench, read followed by an idle cycle and a sample
+   * - R5
+     - The powerdown and wakeup benches never reached a collapsed periphery, since
+       VDDP leaks down in microseconds at fast and in milliseconds at slow.
+     - serious
+     - The wakeup bench collapses VDDP with a bench-side kit NMOS while the
+       headers are off. The powerdown bench starts with VDDP at 0 V, an upper
+       bound on the header current.
+     - wakeup and powerdown benches print VDDP where they measure
+   * - R6
+     - RST_N released before VDD is up let the sequencer open the clamps while
+       the row logic was undefined, and the header outputs were unknown after
+       reset with no clock.
+     - serious
+     - RST_N is held low until both rails are in range and forces the
+       powered-down state at once.
+     - Icarus reset test and the power-up runs at slow and fast (not built yet)
+   * - R7
+     - The RD clamps fought the RD drivers through the entry cycle, 5 to 10 mA
+       at fast.
+     - minor
+     - RD is the output latch ANDed with GUARD, so the driver takes RD low
+       itself before the clamp closes.
+     - wakeup bench, RD below 0.2 V from 1 ns after GUARD falls until the
+       release
+   * - R8
+     - The march rule "read word i while writing word i-1" fails correct
+       silicon in descending elements.
+     - minor
+     - The write trails the read by one word in the element's own order.
+     - march bench at every corner
+   * - R9
+     - The active-power budget left out clocks, replica lines, WLENs and RD, about
+       6.6 pJ a cycle rather than 5.2 pJ.
+     - minor
+     - Budget recounted. The WA and WD flops are clock-gated by WE if the power
+       bench shows less than 0.1 mW margin.
+     - power bench at typical
+   * - S1
+     - A write and a read sampled at the same edge as PD were accepted while
+       READY was still high, and then lost, because the clamps, the WLEN guards
+       and the RD gating acted from that same edge.
+     - serious
+     - READY falls at edge n and refuses new accesses. GUARD falls and CLAMP
+       rises at edge n+1, and the headers turn off at edge n+2.
+     - wakeup bench, a write and a read sampled with PD, checked after the
+       release
+   * - S2
+     - A one-cycle PD pulse left edge n+1 both the header turn-off of the entry
+       and edge 0 of the release, and the wake-up could exceed 30 ns.
+     - serious
+     - If PD is low at edge n+1 the sequencer returns to run at that edge, and
+       the headers never open. PD low at edge n+2 makes that edge edge 0 of a
+       release with the headers still on.
+     - wakeup bench, a one-cycle PD pulse and reads after it; the Icarus logic
+       bench (not built yet)
+   * - S3
+     - Write margin was defined for one data value and hold margin for one
+       stored state, so a mismatch sample weak on the other side passed.
+     - serious
+     - Every mismatch sample measures both write values and both stored states
+       and reports the smaller of each pair.
+     - cell_margin bench, 100 samples at slow and at fast 1.62 V
