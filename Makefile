@@ -11,9 +11,9 @@ setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # SEQUENCER
-build/sequencer/sequencer.spice: rtl/sequencer.sv synth/sequencer.ys scripts/netlist_to_spice.py
+build/sequencer/sequencer.spice: rtl/sequencer.sv synth/sequencer.tcl scripts/netlist_to_spice.py
 	mkdir -p build/sequencer
-	TMPDIR=/tmp TERM=xterm yosys -q -s synth/sequencer.ys -l build/sequencer/yosys.log
+	TMPDIR=/tmp TERM=xterm yosys -q -l build/sequencer/yosys.log -c synth/sequencer.tcl
 	$(PYTHON) scripts/netlist_to_spice.py build/sequencer/sequencer.json build/sequencer/sequencer.spice
 
 sequencer: build/sequencer/sequencer.spice

@@ -1,6 +1,6 @@
 read decoder alone, decode time and unselected wordlines
 
-.include ../cells/rdecoder.sp
+.include cells/rdecoder.sp
 
 .subckt bench_inverter a y vddp vss n=0.42 p=0.84
 xn y a vss vss sky130_fd_pr__nfet_01v8 w={n} l=0.15 ad={n*0.29} as={n*0.29} pd={2*(n+0.29)} ps={2*(n+0.29)}
