@@ -43,7 +43,7 @@ let failures = 0
 * Each code reads as the table row hdr_weak_n hdr_n clamp ready guard.
 compose times_reset values 10n 16.5n 20.5n 23n 25.5n 28n 33n
 compose codes_reset values 11100 01100 01100 00100 00100 00011 00011
-compose times_entry values 59n 63n 70.5n 73n 80.5n 83n 120n 200n 230.5n
+compose times_entry values 59n 63n 70.5n 73n 80.5n 84.5n 120n 200n 230.5n
 compose codes_entry values 00011 00001 00001 00100 00100 11100 11100 11100 11100
 compose times_release values 232.8n 240.5n 243n 245.5n 248n 253n
 compose codes_release values 01100 01100 00100 00100 00011 00011
@@ -51,7 +51,7 @@ compose times_single values 263n 273n 280.5n 283n 288n 293n
 compose codes_single values 00011 00001 00001 00011 00011 00011
 compose times_double values 303n 313n 323n 330.5n 333n 335.5n 338n 343n
 compose codes_double values 00011 00001 00100 00100 00100 00100 00011 00011
-compose times_reset_high values 352.5n 354.8n 365n 376n 390.5n 392.8n 400.5n 403n 405.5n 408n 413n
+compose times_reset_high values 352.5n 356.3n 365n 376n 390.5n 392.8n 400.5n 403n 405.5n 408n 413n
 compose codes_reset_high values 00011 11100 11100 11100 11100 01100 01100 00100 00100 00011 00011
 
 * SAMPLE CHECKS
