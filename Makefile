@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/abalone_file.toml
 CORNER ?= tt
 
-.PHONY: all setup sequencer netlists generated sizes test smoke sim signoff powerup clean
+.PHONY: all setup sequencer netlists generated sizes test smoke sim signoff clean
 
 all: sequencer
 

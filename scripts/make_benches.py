@@ -184,9 +184,12 @@ def void_on_failures(figure):
             "end"]
 
 
-def control(bench, body, step_ps=20):
+def control(bench, body, step_ps=100):
+    # Start from the .ic states with uic. The whole circuit's operating point needs gmin
+    # stepping and about 100 s, and the reset that opens every bench brings the periphery up
+    # from 0 V as at power-on.
     lines = [".control", "set num_threads=1",
-             f"tran {step_ps}p {bench.stop_ns:.3f}n",
+             f"tran {step_ps}p {bench.stop_ns:.3f}n uic",
              "let half = v(vddao)[0]/2",
              "let failures = 0"]
     lines += body
@@ -279,7 +282,7 @@ def read_access():
              'echo "failures = $&failures"',
              'echo "access_ns = $&access_ns"']
     lines = frame(bench)
-    lines += control(bench, body, step_ps=10)
+    lines += control(bench, body, step_ps=20)
     return "\n".join(lines) + "\n"
 
 
@@ -331,15 +334,17 @@ def wakeup():
         "ad=2.9 as=3.48 pd=24 ps=28"]
 
     first_edge = bench.edge(first)
-    guard_off = bench.edge(entry + 1) + 1.0
     body = read_checks(bench)
     body += [
         f"meas tran vddp_release find v(vddp) at={release_ns:.3f}n",
         f"meas tran vddp_asleep_min min v(vddp) from={asleep_from:.3f}n to={release_ns:.3f}n",
         f"meas tran t_release when v(pd)=half fall=1 td={release_ns - 1.0:.3f}n",
+        f"meas tran t_guard when v(xdut.guard)=half fall=1 td={bench.edge(entry + 1) - 1.0:.3f}n",
+        "let guard_off = t_guard + 1n",
+        f"let guard_delay_ns = (t_guard - {bench.edge(entry + 1):.3f}n)*1e9",
         "let rd_entry_max = 0"]
     for b in range(BITS):
-        body.append(f"meas tran rd_high{b} max v(rd{b}) from={guard_off:.3f}n to={bench.edge(edge0):.3f}n")
+        body.append(f"meas tran rd_high{b} max v(rd{b}) from=$&guard_off to={bench.edge(edge0):.3f}n")
         body.append(f"let rd_entry_max = max(rd_entry_max, rd_high{b})")
     body.append("let failures = failures + (rd_entry_max gt 0.2)")
     body.append("let data_valid = 0")
@@ -357,9 +362,10 @@ def wakeup():
              'echo "vddp_release_v = $&vddp_release_v"',
              'echo "vddp_asleep_min_v = $&vddp_asleep_min"',
              'echo "vddp_pulse_min_v = $&vddp_pulse_min"',
-             'echo "rd_entry_max_v = $&rd_entry_max"']
-    lines = frame(bench, extra_saves=["v(bleed_gate)"], extra_devices=bleeder)
-    lines += control(bench, body, step_ps=20)
+             'echo "rd_entry_max_v = $&rd_entry_max"',
+             'echo "guard_delay_ns = $&guard_delay_ns"']
+    lines = frame(bench, extra_saves=["v(bleed_gate)", "v(xdut.guard)"], extra_devices=bleeder)
+    lines += control(bench, body)
     return "\n".join(lines) + "\n"
 
 
@@ -383,7 +389,7 @@ def powerdown():
             'echo "vddp_v = $&vddp_mid"',
             'echo "failures = $&failures"']
     lines = frame(bench, extra_saves=["i(vvdd)", "i(vvddao)"])
-    lines += control(bench, body, step_ps=50)
+    lines += control(bench, body)
     return "\n".join(lines) + "\n"
 
 
