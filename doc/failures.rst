@@ -54,6 +54,16 @@ added up. The default sparse solver was used, and the operating point of the
 whole circuit failed plain Newton iteration and took about 100 s of gmin stepping.
 The print step of 20 ps also capped the time step in quiet stretches. The
 configuration now selects KLU, every whole-circuit bench starts with ``uic`` from
-its ``.ic`` states and its reset, and the step is 100 ps (20 ps for
-``read_access``). The same smoke deck then took 3.0 minutes and still read back
-every bit.
+its ``.ic`` states and its reset, and the step is 100 ps. The same smoke deck
+then took 3.0 minutes and still read back every bit. At typical, ``read_access``
+gave 0.974 ns with a 20 ps step in 525 s and 0.983 ns with a 100 ps step in 226 s,
+so we keep the 100 ps step, which errs on the slow side.
+
+RD check on power-down entry
+----------------------------
+
+The wakeup bench first required RD below 0.2 V from 1 ns after the CLK edge at
+which GUARD falls, and found 0.85 V at typical. GUARD itself falls 0.86 ns after
+that edge, through the sequencer flop, its buffer and the guard wire, so RD had
+only begun to fall. The case in the plan counts from GUARD's fall, and the bench
+now times the window from GUARD's own 50% crossing. RD then stays below 12 mV.

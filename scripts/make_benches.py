@@ -282,7 +282,7 @@ def read_access():
              'echo "failures = $&failures"',
              'echo "access_ns = $&access_ns"']
     lines = frame(bench)
-    lines += control(bench, body, step_ps=20)
+    lines += control(bench, body)
     return "\n".join(lines) + "\n"
 
 
