@@ -3,26 +3,26 @@
 * PREDECODE GROUPS
 * Group B's row enable is never used, so its en is tied low and its wlen gate stays quiet.
 * Its replica still discharges every phase, which keeps the two groups an equal load on ph.
-xgroup_a a0 a0b a1 a1b ph pre_n en pa0 pa1 pa2 pa3 wlen vddp vss predecoder
-xgroup_b a2 a2b a3 a3b ph pre_n vss pb0 pb1 pb2 pb3 wlen_unused vddp vss predecoder
+xgroup_a a0 a0b a1 a1b ph pre_n en pa0 pa1 pa2 pa3 wlen vddp vss write_predecoder
+xgroup_b a2 a2b a3 a3b ph pre_n vss pb0 pb1 pb2 pb3 wlen_unused vddp vss write_predecoder
 
 * ROWS
-xrow0 pa0 pb0 wlen wl0 vddp vss row_driver
-xrow1 pa1 pb0 wlen wl1 vddp vss row_driver
-xrow2 pa2 pb0 wlen wl2 vddp vss row_driver
-xrow3 pa3 pb0 wlen wl3 vddp vss row_driver
-xrow4 pa0 pb1 wlen wl4 vddp vss row_driver
-xrow5 pa1 pb1 wlen wl5 vddp vss row_driver
-xrow6 pa2 pb1 wlen wl6 vddp vss row_driver
-xrow7 pa3 pb1 wlen wl7 vddp vss row_driver
-xrow8 pa0 pb2 wlen wl8 vddp vss row_driver
-xrow9 pa1 pb2 wlen wl9 vddp vss row_driver
-xrow10 pa2 pb2 wlen wl10 vddp vss row_driver
-xrow11 pa3 pb2 wlen wl11 vddp vss row_driver
-xrow12 pa0 pb3 wlen wl12 vddp vss row_driver
-xrow13 pa1 pb3 wlen wl13 vddp vss row_driver
-xrow14 pa2 pb3 wlen wl14 vddp vss row_driver
-xrow15 pa3 pb3 wlen wl15 vddp vss row_driver
+xrow0 pa0 pb0 wlen wl0 vddp vss write_row_driver
+xrow1 pa1 pb0 wlen wl1 vddp vss write_row_driver
+xrow2 pa2 pb0 wlen wl2 vddp vss write_row_driver
+xrow3 pa3 pb0 wlen wl3 vddp vss write_row_driver
+xrow4 pa0 pb1 wlen wl4 vddp vss write_row_driver
+xrow5 pa1 pb1 wlen wl5 vddp vss write_row_driver
+xrow6 pa2 pb1 wlen wl6 vddp vss write_row_driver
+xrow7 pa3 pb1 wlen wl7 vddp vss write_row_driver
+xrow8 pa0 pb2 wlen wl8 vddp vss write_row_driver
+xrow9 pa1 pb2 wlen wl9 vddp vss write_row_driver
+xrow10 pa2 pb2 wlen wl10 vddp vss write_row_driver
+xrow11 pa3 pb2 wlen wl11 vddp vss write_row_driver
+xrow12 pa0 pb3 wlen wl12 vddp vss write_row_driver
+xrow13 pa1 pb3 wlen wl13 vddp vss write_row_driver
+xrow14 pa2 pb3 wlen wl14 vddp vss write_row_driver
+xrow15 pa3 pb3 wlen wl15 vddp vss write_row_driver
 
 * CLAMPS
 xc0 wl0 clamp vss wl_clamp

@@ -67,3 +67,40 @@ which GUARD falls, and found 0.85 V at typical. GUARD itself falls 0.86 ns after
 that edge, through the sequencer flop, its buffer and the guard wire, so RD had
 only begun to fall. The case in the plan counts from GUARD's fall, and the bench
 now times the window from GUARD's own 50% crossing. RD then stays below 12 mV.
+
+Active power at typical
+-----------------------
+
+The first ``power`` run at typical gave 0.845 mW against the 0.8 mW limit. A copy
+of that deck with a 0 V meter in the VDDP branch of each block type split the
+459 uA from VDD as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - VDDP current (uA)
+   * - phase_gen
+     - 132
+   * - wdecoder
+     - 104
+   * - rdecoder
+     - 103
+   * - precharge_sense
+     - 65
+   * - write_driver
+     - 29
+   * - input_flop
+     - 22
+   * - input_latch
+     - 4
+
+The two decoders drew 3.7 pJ a cycle against the 1.4 pJ in the plan's budget. The
+write decoder had been given the read decoder's logical-effort sizes, although it
+evaluates through the whole 5 ns low phase. It now has its own leaf cells,
+``write_predecoder`` and ``write_row_driver``, with lines and rows near minimum
+width and the read port's row enable path, so WLEN still falls well ahead of the
+predecode precharge. The same ``power`` deck then gave 0.752 mW, and ``smoke``
+read back every bit at all five corners. Clock-gating the WA and WD flops by WE,
+the fallback in the plan, would save nothing here, since the power bench writes in
+every cycle.
