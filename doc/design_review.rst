@@ -67,7 +67,9 @@ the test or run that covers it. A covering run that is not built yet is listed i
      - serious
      - RST_N is held low until both rails are in range and forces the
        powered-down state at once.
-     - Icarus reset test and the power-up runs at slow and fast (not built yet)
+     - sequencer_block bench at tt, slow and fast, with RST_N falling while the
+       periphery runs; the Icarus reset test and the power-up runs at slow and
+       fast are not built yet
    * - R7
      - The RD clamps fought the RD drivers through the entry cycle, 5 to 10 mA
        at fast.
@@ -96,8 +98,8 @@ the test or run that covers it. A covering run that is not built yet is listed i
      - serious
      - READY falls at edge n and refuses new accesses. GUARD falls and CLAMP
        rises at edge n+1, and the headers turn off at edge n+2.
-     - wakeup bench, a write and a read sampled with PD, checked after the
-       release
+     - wakeup bench at every corner, a write and a read sampled with PD, checked
+       after the release; sequencer_block bench for the edge of each output
    * - S2
      - A one-cycle PD pulse left edge n+1 both the header turn-off of the entry
        and edge 0 of the release, and the wake-up could exceed 30 ns.
@@ -105,8 +107,9 @@ the test or run that covers it. A covering run that is not built yet is listed i
      - If PD is low at edge n+1 the sequencer returns to run at that edge, and
        the headers never open. PD low at edge n+2 makes that edge edge 0 of a
        release with the headers still on.
-     - wakeup bench, a one-cycle PD pulse and reads after it; the Icarus logic
-       bench (not built yet)
+     - wakeup bench at every corner, a one-cycle PD pulse and reads after it;
+       sequencer_block bench, pulses of one and two cycles; the Icarus logic
+       bench is not built yet
    * - S3
      - Write margin was defined for one data value and hold margin for one
        stored state, so a mismatch sample weak on the other side passed.
