@@ -188,8 +188,10 @@ def control(bench, body, step_ps=100):
     # Start from the .ic states with uic. The whole circuit's operating point needs gmin
     # stepping and about 100 s, and the reset that opens every bench brings the periphery up
     # from 0 V as at power-on.
+    # The largest step is 1 ns rather than the print step, so quiet stretches between
+    # edges take few points. Error control still sets the step on every edge.
     lines = [".control", "set num_threads=1",
-             f"tran {step_ps}p {bench.stop_ns:.3f}n uic",
+             f"tran {step_ps}p {bench.stop_ns:.3f}n 0 1n uic",
              "let half = v(vddao)[0]/2",
              "let failures = 0"]
     lines += body
