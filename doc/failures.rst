@@ -59,6 +59,15 @@ then took 3.0 minutes and still read back every bit. At typical, ``read_access``
 gave 0.974 ns with a 20 ps step in 525 s and 0.983 ns with a 100 ps step in 226 s,
 so we keep the 100 ps step, which errs on the slow side.
 
+The first whole ``signoff run`` then took 55 minutes on 8 cores and 332
+core-minutes, two thirds of it in the five march runs. The print step of 100 ps
+still capped the largest time step between edges. The whole-circuit benches now
+allow steps up to 1 ns, while error control still sets the step on every edge. Run
+side by side at typical, ``smoke`` went from 297 s to 199 s and ``read_access`` from
+302 s to 225 s, and read access moved from 0.983261 to 0.983296 ns. The next whole
+run, in ``.ci/run`` on a clean clone, took 45 minutes on 8 cores and 252
+core-minutes. That is still over the 30 minutes that CI aims at.
+
 RD check on power-down entry
 ----------------------------
 
