@@ -31,41 +31,6 @@ estimated wire loads. Nothing is drawn or extracted yet.
         PD RST_N CLK --> sequencer (VDDAO) --> HDR_WEAK_N HDR_N CLAMP GUARD READY
 ```
 
-## Ports
-
-| port | direction | rail | function |
-|---|---|---|---|
-| CLK | in | VDDP, VDDAO | clock, every input is sampled at its rising edge |
-| WE, WA[3:0], WD[15:0] | in | VDDP | write enable, address and data |
-| RE, RA[3:0] | in | VDDP | read enable and address |
-| RD[15:0] | out | VDDP | read data, held through idle cycles, low while powered down |
-| PD | in | VDDAO | power-down request, released by its falling edge |
-| RST_N | in | VDDAO | asynchronous reset to the powered-down state |
-| READY | out | VDDAO | periphery up and clamps released |
-| VDD, VDDAO, VSS | supply | | periphery supply, always-on rail, ground |
-
-The read port works in the high phase of CLK and the write port in the low phase,
-so a read and a write of the same word in one cycle return the old data. An access
-is qualified by READY at the edge that samples it. PD sampled at edge n drops
-READY at once, closes the clamps and GUARD at n+1 and turns the headers off at
-n+2, so a write or read sampled together with PD still completes.
-
-## Set-up and main job
-
-The project needs `signoff`, the sign-off command of this workplace, on the PATH,
-with ngspice 45, Yosys with the sky130 standard cells, make and Python 3 with pip.
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. The two
-commands below do all other set-up on a fresh machine.
-
-```
-make smoke    # builds the sequencer, writes four words and reads them back at typical
-make test     # installs the Python packages and runs the script tests
-```
-
-`make smoke` prints the row `function_typical` with the count of wrong bits.
-`.ci/run` is what CI runs. It builds from source, runs `make test`, then
-`signoff run signoff/abalone_file.toml` whole, and prints `signoff/pending`.
-
 ## Results
 
 Every figure below comes from the schematic netlists. Nothing is drawn or
@@ -139,6 +104,41 @@ The CI run took 45 minutes on 8 cores and 252 core-minutes of CPU. The five marc
 runs alone took about 30 minutes each side by side, and on two cores the whole run
 would take about two hours, at CI's limit. This is over the 30 minutes that CI aims at, and the march at five
 corners is the place to save next.
+
+## Ports
+
+| port | direction | rail | function |
+|---|---|---|---|
+| CLK | in | VDDP, VDDAO | clock, every input is sampled at its rising edge |
+| WE, WA[3:0], WD[15:0] | in | VDDP | write enable, address and data |
+| RE, RA[3:0] | in | VDDP | read enable and address |
+| RD[15:0] | out | VDDP | read data, held through idle cycles, low while powered down |
+| PD | in | VDDAO | power-down request, released by its falling edge |
+| RST_N | in | VDDAO | asynchronous reset to the powered-down state |
+| READY | out | VDDAO | periphery up and clamps released |
+| VDD, VDDAO, VSS | supply | | periphery supply, always-on rail, ground |
+
+The read port works in the high phase of CLK and the write port in the low phase,
+so a read and a write of the same word in one cycle return the old data. An access
+is qualified by READY at the edge that samples it. PD sampled at edge n drops
+READY at once, closes the clamps and GUARD at n+1 and turns the headers off at
+n+2, so a write or read sampled together with PD still completes.
+
+## Set-up and main job
+
+The project needs `signoff`, the sign-off command of this workplace, on the PATH,
+with ngspice 45, Yosys with the sky130 standard cells, make and Python 3 with pip.
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. The two
+commands below do all other set-up on a fresh machine.
+
+```
+make smoke    # builds the sequencer, writes four words and reads them back at typical
+make test     # installs the Python packages and runs the script tests
+```
+
+`make smoke` prints the row `function_typical` with the count of wrong bits.
+`.ci/run` is what CI runs. It builds from source, runs `make test`, then
+`signoff run signoff/abalone_file.toml` whole, and prints `signoff/pending`.
 
 ## Layout of the repository
 
