@@ -102,8 +102,8 @@ VDD drew 0.009 uA and VDDAO 0.031 uA with VDDP at 0.16 V. The sequencer drew 1.3
 
 The CI run took 45 minutes on 8 cores and 252 core-minutes of CPU. The five march
 runs alone took about 30 minutes each side by side, and on two cores the whole run
-would take about two hours, at CI's limit. This is over the 30 minutes that CI aims at, and the march at five
-corners is the place to save next.
+would take about two hours, at CI's limit. This is over the 30 minutes that CI aims
+at, and the march at five corners is the place to save next.
 
 ## Ports
 
