@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/abalone_file.toml
 CORNER ?= tt
 
-.PHONY: all setup sequencer netlists generated sizes test smoke sim signoff clean
+.PHONY: all setup sequencer netlists generated sizes test smoke sim signoff powerup step_study crossings clean
 
 all: sequencer
 
@@ -45,6 +45,17 @@ sim: sequencer
 
 signoff: sequencer
 	signoff run $(CONFIG)
+
+# RECORDED RUNS
+# Outside CI. Each whole-circuit run holds about 3 GB.
+powerup: sequencer
+	signoff sim $(CONFIG) powerup_vdd_first powerup_vddao_first --corner slow,fast -j 4 --out build/powerup
+
+step_study: sequencer
+	$(PYTHON) scripts/step_study.py -j 3
+
+crossings: sequencer
+	$(PYTHON) scripts/crossings.py $(if $(JOBS),-j $(JOBS))
 
 clean:
 	rm -rf build

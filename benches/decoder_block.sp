@@ -2,38 +2,6 @@ read decoder alone, decode time and unselected wordlines
 
 .include cells/rdecoder.sp
 
-.subckt bench_inverter a y vddp vss n=0.42 p=0.84
-xn y a vss vss sky130_fd_pr__nfet_01v8 w={n} l=0.15 ad={n*0.29} as={n*0.29} pd={2*(n+0.29)} ps={2*(n+0.29)}
-xp y a vddp vddp sky130_fd_pr__pfet_01v8 w={p} l=0.15 ad={p*0.29} as={p*0.29} pd={2*(p+0.29)} ps={2*(p+0.29)}
-.ends bench_inverter
-
-.subckt bench_nand2 a b y vddp vss n=0.84 p=0.84
-xna y a mid vss sky130_fd_pr__nfet_01v8 w={n} l=0.15 ad={n*0.29} as={n*0.21} pd={2*(n+0.29)} ps=0.42
-xnb mid b vss vss sky130_fd_pr__nfet_01v8 w={n} l=0.15 ad=0 as={n*0.29} pd=0 ps={2*(n+0.29)}
-xpa y a vddp vddp sky130_fd_pr__pfet_01v8 w={p} l=0.15 ad={p*0.29} as={p*0.29} pd={2*(p+0.29)} ps={2*(p+0.29)}
-xpb y b vddp vddp sky130_fd_pr__pfet_01v8 w={p} l=0.15 ad={p*0.29} as={p*0.29} pd={2*(p+0.29)} ps={2*(p+0.29)}
-.ends bench_nand2
-
-* Sixteen read access gates at the upper agreed width, source and drain grounded so each shows its full channel.
-.subckt read_row_load wl vss
-xaccess0 vss wl vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xaccess1 vss wl vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xaccess2 vss wl vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xaccess3 vss wl vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xaccess4 vss wl vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xaccess5 vss wl vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xaccess6 vss wl vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xaccess7 vss wl vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xaccess8 vss wl vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xaccess9 vss wl vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xaccess10 vss wl vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xaccess11 vss wl vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xaccess12 vss wl vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xaccess13 vss wl vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xaccess14 vss wl vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xaccess15 vss wl vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends read_row_load
-
 * SUPPLY AND SOURCES
 vsupply vddp 0 {vdd}
 vclock clock_source 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
@@ -52,52 +20,8 @@ raddress1 address1_source address1_in 1k
 raddress2 address2_source address2_in 1k
 raddress3 address3_source address3_in 1k
 
-* LITERALS
-xliteral0b address0_in a0b vddp 0 bench_inverter n=1.0 p=2.0
-xliteral0 a0b a0 vddp 0 bench_inverter n=1.0 p=2.0
-xliteral1b address1_in a1b vddp 0 bench_inverter n=1.0 p=2.0
-xliteral1 a1b a1 vddp 0 bench_inverter n=1.0 p=2.0
-xliteral2b address2_in a2b vddp 0 bench_inverter n=1.0 p=2.0
-xliteral2 a2b a2 vddp 0 bench_inverter n=1.0 p=2.0
-xliteral3b address3_in a3b vddp 0 bench_inverter n=1.0 p=2.0
-xliteral3 a3b a3 vddp 0 bench_inverter n=1.0 p=2.0
-xenable_b enable_in enable_b vddp 0 bench_inverter
-xenable enable_b en vddp 0 bench_inverter n=1.0 p=2.0
-
-* PHASE STAND-IN
-* ph is CLK after four inverters. pre_n is the NAND of CLK inverted once and seven times,
-* so it rises two gates before ph and falls four gates after it.
-xclock1 clk clock1 vddp 0 bench_inverter n=1.5 p=3.0
-xclock2 clock1 clock2 vddp 0 bench_inverter n=2.0 p=4.0
-xclock3 clock2 clock3 vddp 0 bench_inverter n=1.5 p=3.0
-xclock4 clock3 ph vddp 0 bench_inverter n=4.0 p=8.0 $ ten feet and two wlen gates, about 40 fF
-xlate3 clock2 late3 vddp 0 bench_inverter
-xlate4 late3 late4 vddp 0 bench_inverter
-xlate5 late4 late5 vddp 0 bench_inverter
-xlate6 late5 late6 vddp 0 bench_inverter
-xlate7 late6 late7 vddp 0 bench_inverter n=0.84 p=1.68
-xprecharge clock1 late7 pre_n vddp 0 bench_nand2 n=2.0 p=3.0 $ ten precharge gates, about 12 fF
-
-* DECODER
-xdut a0 a0b a1 a1b a2 a2b a3 a3b ph pre_n en clamp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddp 0 rdecoder
-
-* WORDLINE LOADS
-xload0 wl0 0 read_row_load
-xload1 wl1 0 read_row_load
-xload2 wl2 0 read_row_load
-xload3 wl3 0 read_row_load
-xload4 wl4 0 read_row_load
-xload5 wl5 0 read_row_load
-xload6 wl6 0 read_row_load
-xload7 wl7 0 read_row_load
-xload8 wl8 0 read_row_load
-xload9 wl9 0 read_row_load
-xload10 wl10 0 read_row_load
-xload11 wl11 0 read_row_load
-xload12 wl12 0 read_row_load
-xload13 wl13 0 read_row_load
-xload14 wl14 0 read_row_load
-xload15 wl15 0 read_row_load
+* LITERALS, PHASE STAND-IN, DECODER AND LOADS
+.include benches/decoder_fixture.sp
 
 .control
 set num_threads=1
@@ -160,7 +84,7 @@ let row = row + (x - row)*(x gt row)
 foreach r 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let peak = -1
   meas tran peak max v(wl$r) from=1n to=11n
-  if peak lt 0
+  if peak lt -0.5
     let failures = failures + 1
   end
   let glitch = glitch + (peak - glitch)*(peak gt glitch)
@@ -212,7 +136,7 @@ let row = row + (x - row)*(x gt row)
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   let peak = -1
   meas tran peak max v(wl$r) from=11n to=21n
-  if peak lt 0
+  if peak lt -0.5
     let failures = failures + 1
   end
   let glitch = glitch + (peak - glitch)*(peak gt glitch)
@@ -264,7 +188,7 @@ let row = row + (x - row)*(x gt row)
 foreach r 0 1 2 3 4 6 7 8 9 10 11 12 13 14 15
   let peak = -1
   meas tran peak max v(wl$r) from=21n to=31n
-  if peak lt 0
+  if peak lt -0.5
     let failures = failures + 1
   end
   let glitch = glitch + (peak - glitch)*(peak gt glitch)
@@ -316,7 +240,7 @@ let row = row + (x - row)*(x gt row)
 foreach r 0 1 2 3 4 5 6 7 8 9 11 12 13 14 15
   let peak = -1
   meas tran peak max v(wl$r) from=31n to=41n
-  if peak lt 0
+  if peak lt -0.5
     let failures = failures + 1
   end
   let glitch = glitch + (peak - glitch)*(peak gt glitch)
@@ -326,24 +250,29 @@ end
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let peak = -1
   meas tran peak max v(wl$r) from=41n to=51n
-  if peak lt 0
+  if peak lt -0.5
     let failures = failures + 1
   end
   let glitch = glitch + (peak - glitch)*(peak gt glitch)
 end
 let idle_wlen = -1
 meas tran idle_wlen max v(xdut.wlen) from=41n to=51n
-if idle_wlen lt 0
+if idle_wlen lt -0.5
   let failures = failures + 1
 end
 
 * FIGURES
-* A failed measure turns every timing figure into 9999 ns, so no limit can pass it.
+* A failed measure turns every figure into 9999, or the margin into -9999 ns, so no limit can pass it.
 if failures gt 0
   let decode = 9999e-9
   let wlen_delay = 9999e-9
   let ph_to_wl = 9999e-9
+  let predecode = 9999e-9
+  let replica = 9999e-9
+  let row = 9999e-9
+  let margin = -9999e-9
   let glitch = 9999
+  let idle_wlen = 9999
 end
 let value = decode*1e9
 echo "decode_ns = $&value"

@@ -10,19 +10,21 @@ xsensep so rbl vddp vddp sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xsensen so rbl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, only resets so during precharge
 
 * OUTPUT LATCH
-xpassn so sle latch vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ passes the falling so quickly
+* sle rises only once the replica column has resolved, so the latch never passes the
+* precharged state and RD moves only when the data does.
+xpassn so sle latch vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, passes the falling so into one gate pair
 xpassp so sleb latch vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ passes the rising so, the read 1 path
-xkeepp latchb latch vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, feedback only
-xkeepn latchb latch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, feedback only
-xholdp1 holdp latchb vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.088 pd=1.42 ps=1.26 $ minimum, feedback only
+xholdp1 holdp rdb vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.088 pd=1.42 ps=1.26 $ minimum, feedback only
 xholdp2 latch sle holdp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0 pd=1.42 ps=0 $ off while the latch is transparent
 xholdn2 latch sleb holdn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.088 pd=1.42 ps=1.26 $ off while the latch is transparent
-xholdn1 holdn latchb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0 as=0.122 pd=0 ps=1.42 $ minimum, feedback only
+xholdn1 holdn rdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0 as=0.122 pd=0 ps=1.42 $ minimum, feedback only
 
 * GUARD GATE
+* The gate closes the latch loop too. While GUARD is low rdb is high and the feedback
+* holds the latch at 0, so RD reads 0 from a release until the first read.
 xnandpa rdb latch vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matches the series NMOS pair
 xnandpg rdb guard vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matches the series NMOS pair
-xnandna rdb latch guardfoot vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.265 pd=3.1 ps=2.94 $ read 1 edge, latch on the output side
+xnandna rdb latch guardfoot vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.265 pd=3.1 ps=0.42 $ read 1 edge, latch on the output side
 xnandng guardfoot guard vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0 as=0.365 pd=0 ps=3.1 $ guard is static during a read
 
 * RD DRIVER

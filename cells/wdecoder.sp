@@ -52,20 +52,4 @@ cw_pb1 pb1 vss 6f $ predecode line along 16 rows
 cw_pb2 pb2 vss 6f $ predecode line along 16 rows
 cw_pb3 pb3 vss 6f $ predecode line along 16 rows
 cw_wlen wlen vss 6f $ along 16 rows, like a predecode line
-cw_wl0 wl0 vss 8f $ wordline across 16 cells
-cw_wl1 wl1 vss 8f $ wordline across 16 cells
-cw_wl2 wl2 vss 8f $ wordline across 16 cells
-cw_wl3 wl3 vss 8f $ wordline across 16 cells
-cw_wl4 wl4 vss 8f $ wordline across 16 cells
-cw_wl5 wl5 vss 8f $ wordline across 16 cells
-cw_wl6 wl6 vss 8f $ wordline across 16 cells
-cw_wl7 wl7 vss 8f $ wordline across 16 cells
-cw_wl8 wl8 vss 8f $ wordline across 16 cells
-cw_wl9 wl9 vss 8f $ wordline across 16 cells
-cw_wl10 wl10 vss 8f $ wordline across 16 cells
-cw_wl11 wl11 vss 8f $ wordline across 16 cells
-cw_wl12 wl12 vss 8f $ wordline across 16 cells
-cw_wl13 wl13 vss 8f $ wordline across 16 cells
-cw_wl14 wl14 vss 8f $ wordline across 16 cells
-cw_wl15 wl15 vss 8f $ wordline across 16 cells
 .ends wdecoder

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan. They worked concrete cases through it and reported
 faults they could show. A second reading of the plan and the specification added
-three cases (S1 to S3). The table keeps the failing case, its severity, the fix and
+three cases (S1 to S3), and a second review after the first cut added R10 to R14. The table keeps the failing case, its severity, the fix and
 the test or run that covers it. A covering run that is not built yet is listed in
 ``signoff/pending``.
 
@@ -68,8 +68,8 @@ the test or run that covers it. A covering run that is not built yet is listed i
      - RST_N is held low until both rails are in range and forces the
        powered-down state at once.
      - sequencer_block bench at tt, slow and fast, with RST_N falling while the
-       periphery runs; the Icarus reset test and the power-up runs at slow and
-       fast are not built yet
+       periphery runs; the power-up runs at slow and fast with each rail first
+       (``doc/powerup.rst``); the Icarus reset test is not built yet
    * - R7
      - The RD clamps fought the RD drivers through the entry cycle, 5 to 10 mA
        at fast.
@@ -117,3 +117,50 @@ the test or run that covers it. A covering run that is not built yet is listed i
      - Every mismatch sample measures both write values and both stored states
        and reports the smaller of each pair.
      - cell_margin bench, 100 samples at slow and at fast 1.62 V
+   * - R10
+     - Every whole-circuit run holds about 2.9 GB and ``signoff run`` started
+       one run per core, so eight runs held 23.9 GB of 24 GB. CI on two cores
+       would have needed about 90 minutes before any accuracy fix.
+     - serious
+     - ``.ci/run`` picks ``signoff run -j`` from the memory it finds and
+       prints it. The longest benches are listed first, and the march,
+       wake-up and power sequences are only as long as their cases need.
+     - ``.ci/run`` prints its job count; run time and peak memory of a clean
+       run in the README
+   * - R11
+     - With VDDP collapsed and the address and data pins held high, the pins
+       forward-biased the transmission gates of the input flops and latches,
+       drew 177 uA at fast and lifted VDDP to 1.48 V.
+     - serious
+     - Every input pin lands first on the gate of a VDDP inverter, so no pin
+       touches a diffusion in the periphery's well.
+     - powerdown bench at fast with every pin high and in a mixed pattern,
+       with each pin's current counted in current_ua
+   * - R12
+     - Reads of all-ones words every cycle with writes alternating 0x0000 and
+       0xFFFF drew 0.956 mW at tt against 0.8 mW. RD returned to 0 at the
+       start of every read, and phase_gen alone drew 132 uA.
+     - serious
+     - The output latch opens only once a replica of the read bitline has
+       resolved, so RD changes only with the data, and the phase clocks are
+       sized to their loads.
+     - power bench at tt, the worse of random and bit-flipping data as
+       active_mw
+   * - R13
+     - After a release RD showed the output latches' power-up state until the
+       first read.
+     - minor
+     - GUARD low clears the output latch, so RD reads 0 from the release to
+       the first read.
+     - wakeup bench at every corner, RD below 0.2 V from the release to the
+       first read's edge
+   * - R14
+     - With a 1 ns largest step and trapezoidal integration, 53 of the 256
+       cells of the smoke bench at tt ended in a state that no write had set,
+       and no bench looked at those cells.
+     - serious
+     - Trapezoidal integration with a 100 ps largest step, chosen by a study
+       against a 20 ps step. Every whole-circuit bench checks all 256 cells' final
+       states against the contents its sequence implies.
+     - the cell-state check in every whole-circuit bench, the study in
+       ``doc/step_study.rst``

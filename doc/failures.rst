@@ -113,3 +113,71 @@ predecode precharge. The same ``power`` deck then gave 0.752 mW, and ``smoke``
 read back every bit at all five corners. Clock-gating the WA and WD flops by WE,
 the fallback in the plan, would save nothing here, since the power bench writes in
 every cycle.
+
+Spurious cell flips with 1 ns steps
+-----------------------------------
+
+The whole-circuit benches let ngspice take steps of up to 1 ns with trapezoidal
+integration, and each read back only the words that it wrote. With every cell's
+final state printed, ``smoke`` at tt ended with 53 of the 256 cells in a state
+that neither their initial state nor any write had set, while a run with a 20 ps
+largest step kept all of them. Trapezoidal integration rang on the cell nodes as
+VDDP ramped after RST_N. Every whole-circuit bench now counts any cell whose final
+state differs from what its sequence implies as a failure.
+
+We first took Gear integration with a 1 ns largest step, which kept every cell in
+the study's runs. The power-up bench with VDDAO first at slow then flipped 13
+cells in one step as VDDP rose after RST_N, while a 100 ps step kept them with
+either method. The benches now use trapezoidal integration with a 100 ps largest
+step (``doc/step_study.rst``).
+
+Parallel runs killed for memory
+-------------------------------
+
+Seven whole-circuit runs and three block runs started side by side took the
+machine's 24 GB, and the kernel killed five ngspice runs (exit code -9), which
+signoff reported as runs with no value. Each whole-circuit run holds about 2.9 GB.
+``.ci/run`` now sets ``signoff run -j`` from the available memory, and the step
+study starts a run only when 3.6 GB are free.
+
+Input pins on transmission gates
+--------------------------------
+
+With VDDP collapsed and the pins held high, WA, RA and WD forward-biased the PMOS
+junctions of the input transmission gates into the VDDP well. At fast the pins
+drew 177 uA and lifted VDDP to 1.48 V, while both rails together read 0.026 uA,
+since the first powerdown bench held every pin low and counted only the rails.
+Each flop and latch now takes its pin on a clocked inverter, so a pin touches only
+gates, and the powerdown bench holds the pins high and in a mixed pattern and
+counts every pin's current. At fast the whole figure is now 0.05 uA, with VDDP at
+0.19 V.
+
+RD pulsing on every read
+------------------------
+
+The output latch opened with the read phase while the bitline was still
+precharged, so every read of a 1 took RD low and back up. On all 16 outputs this
+set the bit-flipping power case at 0.956 mW against the 0.8 mW limit. A replica
+read column, one read stack with its data gate tied on for each wordline, now
+opens the latch once its own sense inverter trips, and the latch closes where it
+did. With the phase clocks also sized to their loads, the same case drew 0.76 mW
+at tt in a ``signoff sim`` run of the power bench at commit 998e962, and read
+access grew from 0.98 to 1.30 ns at tt and from 1.48 to 1.97 ns at slow.
+
+Output latch state after a release
+----------------------------------
+
+After a power-down and release, RD showed whatever the output latches held until
+the first read, all 16 outputs at the supply in the wakeup bench at tt. The latch
+feedback now comes from the GUARD gate itself, so while GUARD is low the loop
+holds the latch at 0, and RD stays below 4 mV from the release to the first read.
+
+Negative power-down figure
+--------------------------
+
+The first powerdown bench that summed every source's average current gave
+-0.030 uA at fast. The clock source's average over ten whole cycles is charge in
+and charge out again, and its residue of about 0.08 uA came out with the wrong
+sign for a current drawn. Each source now adds only the current it delivers, so a
+residue can raise the figure but never lower it. The bench then gave 0.050 uA at
+fast.

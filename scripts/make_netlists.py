@@ -11,6 +11,8 @@ ADDRESS_BITS = 4
 # bitlines run 16 rows of about 2.7 um on metal 1 or 2, about 0.12 fF/um
 WRITE_BITLINE_FF = 5.0
 READ_BITLINE_FF = 5.0
+# wordlines cross 16 cells of about 3.5 um on metal 1 or 2
+WORDLINE_FF = 8.0
 CLOCK_WIRE_FF = {
     "ck": 10.0, "ckb": 10.0, "ckd": 15.0, "ckdb": 15.0, "rph": 10.0, "wph": 10.0, "rpre_n": 15.0, "wpre_n": 10.0,
     "wde": 30.0, "sle": 15.0, "sleb": 15.0, "guard": 20.0, "clamp": 30.0, "ready": 10.0,
@@ -40,6 +42,10 @@ def array_netlist():
         lines.append(f"cw_wbl{bit} wbl{bit} vss {WRITE_BITLINE_FF}f")
         lines.append(f"cw_wblb{bit} wblb{bit} vss {WRITE_BITLINE_FF}f")
         lines.append(f"cw_rbl{bit} rbl{bit} vss {READ_BITLINE_FF}f")
+    lines += ["", "* WORDLINE WIRE"]
+    for row in range(WORDS):
+        lines.append(f"cw_wwl{row} wwl{row} vss {WORDLINE_FF}f")
+        lines.append(f"cw_rwl{row} rwl{row} vss {WORDLINE_FF}f")
     lines.append(".ends array")
     return "\n".join(lines) + "\n"
 
@@ -65,7 +71,7 @@ def top_netlist():
     lines.append("")
 
     lines.append("* CLOCKS AND PHASES")
-    lines.append("xphase clk req weq guard ck ckb ckd ckdb rph rpre_n wph wpre_n ren wen wde sle sleb vddp vss phase_gen")
+    lines.append("xphase clk req weq guard rdone ck ckb ckd ckdb rph rpre_n wph wpre_n ren wen wde sle sleb vddp vss phase_gen")
     lines.append("")
 
     lines.append("* ACCESS QUALIFICATION")
@@ -100,6 +106,7 @@ def top_netlist():
     lines.append("")
 
     lines.append("* COLUMNS")
+    lines.append(f"xreplica {rwl} rpre_n rdone vddp vss replica_column")
     for bit in range(BITS):
         lines.append(f"xwrite{bit} d{bit} db{bit} wde wbl{bit} wblb{bit} vddp vss write_driver")
         lines.append(f"xsense{bit} rbl{bit} rpre_n sle sleb guard rd{bit} vddp vss precharge_sense")
@@ -109,6 +116,8 @@ def top_netlist():
     lines.append("* CONTROL WIRE")
     for net, femto in CLOCK_WIRE_FF.items():
         lines.append(f"cw_{net} {net} vss {femto}f")
+    # rdone runs from the replica column beside the sense amplifiers, as far as the latch enables
+    lines.append(f"cw_rdone rdone vss {CLOCK_WIRE_FF['sle']}f")
     lines.append("")
 
     lines.append("* RAIL WIRE")

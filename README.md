@@ -8,9 +8,12 @@ VDD. A small sequencer in SystemVerilog, synthesised to the kit's standard cells
 VDDAO, stages the headers and holds every wordline clamped until the periphery has
 settled.
 
-Everything here is first-cut schematic. The circuits are hand-written SPICE on
-sky130A `nfet_01v8` and `pfet_01v8`, with junction areas on every device and
-estimated wire loads. Nothing is drawn or extracted yet.
+Everything here is schematic. The circuits are hand-written SPICE on sky130A
+`nfet_01v8` and `pfet_01v8`, with junction areas on every device and estimated wire
+loads. Nothing is drawn or extracted yet. The output latches open from a replica
+read column, so RD changes only when the read data does, and every input pin lands
+on the gate of a VDDP inverter, so a pin held high cannot feed a collapsed
+periphery.
 
 ```
             WA[3:0] WE WD[15:0]                    RA[3:0] RE
@@ -34,76 +37,101 @@ estimated wire loads. Nothing is drawn or extracted yet.
 ## Results
 
 Every figure below comes from the schematic netlists. Nothing is drawn or
-extracted, and the model is not built. Two runs made them.
-
-- **CI run**: `.ci/run` on a clean clone of commit e92c51f, 8 cores, whose whole
-  `signoff run signoff/abalone_file.toml` ended in `SIGNOFF OPEN`.
-- **CPU run**: `signoff sim` of each bench alone at typical, ten benches side by
-  side on 8 cores, timed with `/usr/bin/time`.
+extracted, and the model is not built. The **CI run** made them: `.ci/run` on a
+clean clone of commit dfac7b3 with an empty HOME, on 8 cores, whose whole
+`signoff run signoff/abalone_file.toml` ended in `SIGNOFF OPEN`. Every
+whole-circuit bench runs with trapezoidal integration and a 100 ps largest step,
+and checks all 256 cells' final states against the contents that its sequence
+implies. All 19 whole-circuit runs ended with no cell in a wrong state.
 
 ### Rows of the specification
 
 | row | corners | worst figure | limit | run |
 |---|---|---|---|---|
 | function_typical | tt | 0 wrong bits | 0 | CI run |
-| read_access | tt, slow, fast, sf, fs | 1.482 ns at slow | at most 4.0 ns | CI run |
+| read_access | tt, slow, fast, sf, fs | 1.973 ns at slow | at most 4.0 ns | CI run |
 | march | tt, slow, fast, sf, fs | 0 wrong bits | 0 | CI run |
-| wake_up | tt, slow, fast, sf, fs | 21.14 ns at slow | at most 30 ns | CI run |
-| powerdown_current | fast | 0.041 uA | at most 1.5 uA | CI run |
+| wake_up | tt, slow, fast, sf, fs | 21.50 ns at slow | at most 30 ns | CI run |
+| powerdown_current | fast | 0.048 uA | at most 1.5 uA | CI run |
 | write_margin | slow, 100 samples | 388.6 mV | at least 150 mV | CI run |
 | hold_margin | fast at 1.62 V, 100 samples | 567.9 mV | at least 350 mV | CI run |
-| active_power | tt | 0.752 mW | at most 0.8 mW | CI run |
-| read_access_stretch | tt | 0.983 ns | at most 2.5 ns | CI run |
+| active_power | tt | 0.761 mW | at most 0.8 mW | CI run |
+| read_access_stretch | tt | 1.303 ns | at most 2.5 ns | CI run |
 | march_150 | tt | 0 wrong bits | 0 | CI run |
 | sequencer_sequence | tt, slow, fast | 0 wrong levels | 0 | CI run |
 | cell_leakage | fast | 0.104 nA | at most 3.1 nA | CI run |
+| replica_margin | tt, 30 samples | 163.3 ps | at least 10 ps | CI run |
+| unselected_read_wordline | tt, 30 samples | 1.38 mV | at most 200 mV | CI run |
 
 The rows model_agreement, logic_bench, logic_reset, flow_violations,
 flow_slack_slow and flow_slack_fast have no bench yet, and the stretch row
 sequencer_leakage is not measured. They stand in `signoff/pending` with the other
 parts not built. The planted fault `bitcell_short_pullup` is caught by the
-cell_leakage row with 3.73 nA at fast, in the whole `signoff run` of commit
-26674a9, whose cells and cell_leakage deck are the same.
+cell_leakage row in the CI run.
+
+Active power is the worse of two cases of 20 cycles each. Random reads and writes
+drew 0.699 mW, and reads of all-ones words with writes alternating 0x0000 and
+0xFFFF drew 0.761 mW, which leaves 39 uW under the limit. The phase clocks and the
+read decoder draw about 100 uA each of the 420 uA in that case.
 
 ### Figures at each corner
 
-| corner | read access (ns) | wake-up (ns) | VDDP at release (mV) | VDDP lowest while asleep (mV) | GUARD after its edge (ns) |
-|---|---|---|---|---|---|
-| tt | 0.983 | 20.64 | -4.8 | -16.6 | 0.87 |
-| slow | 1.482 | 21.14 | -3.6 | -14.4 | 1.37 |
-| fast | 0.753 | 20.41 | -7.6 | -19.9 | 0.66 |
-| sf | 1.208 | 20.87 | -3.5 | -14.4 | 1.24 |
-| fs | 1.260 | 20.93 | -6.0 | -15.7 | 1.01 |
+| corner | read access (ns) | wake-up (ns) | VDDP at release (mV) | VDDP lowest while asleep (mV) | GUARD after its edge (ns) | RD highest from release to first read (mV) |
+|---|---|---|---|---|---|---|
+| tt | 1.303 | 20.87 | -10.7 | -18.3 | 0.84 | 2.8 |
+| slow | 1.973 | 21.50 | -8.3 | -15.1 | 1.38 | 3.8 |
+| fast | 0.994 | 20.60 | -12.9 | -20.9 | 0.65 | 3.5 |
+| sf | 1.634 | 21.17 | -8.0 | -15.0 | 1.24 | 3.5 |
+| fs | 1.675 | 21.21 | -10.1 | -16.5 | 1.01 | 3.4 |
 
-All from the CI run. RD stays below 14 mV from GUARD's fall to the release at
-every corner. VDDP sits up to 20 mV below VSS while the headers are off and the
-bleeder is on. We have not traced the cause, and at that level no junction of the
-periphery conducts noticeably.
+All from the CI run. RD stays below 4 mV from GUARD's fall to the release and from
+the release to the first read at every corner. VDDP sits up to 21 mV below VSS
+while the headers are off and the bleeder is on. We have not traced the cause, and
+at that level no junction of the periphery conducts noticeably.
 
-The cell margin runs gave write margins from 388.6 to 625.0 mV at slow and hold
-margins from 567.9 to 634.9 mV at fast and 1.62 V. In the powerdown run at fast,
-VDD drew 0.009 uA and VDDAO 0.031 uA with VDDP at 0.16 V. The sequencer drew 1.3,
-0.7 and 4.0 nA asleep at tt, slow and fast.
+In the powerdown run at fast, with every address and data pin held high, VDD drew
+0.010 uA, VDDAO 0.032 uA and the pins about 0.006 uA, with VDDP at 0.19 V. A mixed
+pin pattern gave 0.036 uA in all. The cell margin runs gave write margins from
+388.6 to 625.0 mV at slow and hold margins from 567.9 to 634.9 mV at fast and
+1.62 V.
+
+### Recorded runs
+
+These run outside CI, and their notes name their runs.
+
+- `make step_study` compares transient settings against a 20 ps largest step
+  (`doc/step_study.rst`). Trapezoidal integration with 100 ps reads 0.7 to 1.8%
+  slow at the five corners and keeps every cell.
+- `make crossings` runs each block's shortest bench at six crossings of the supply,
+  temperature and parasitic ranges (`doc/corners.rst`). All 42 runs met their rows.
+- `make powerup` ramps the rails in either order at slow and fast
+  (`doc/powerup.rst`). No wordline passed 0.14 V, no cell changed state, and READY
+  rose with VDDP above 95% of VDD in all four runs.
 
 ### Run time
 
-| bench | simulated time (ns) | CPU at tt (s) | corners in CI |
-|---|---|---|---|
-| smoke | 145 | 260 | tt |
-| march | 1,115 | 1,610 | tt, slow, fast, sf, fs |
-| march150 | 745 | 1,575 | tt |
-| read_access | 165 | 263 | tt, slow, fast, sf, fs |
-| wakeup | 305 | 417 | tt, slow, fast, sf, fs |
-| powerdown | 205 | 121 | fast |
-| power | 425 | 687 | tt |
-| cell_margin | 3,600 a sample, one cell | 291 for 100 samples | slow and fast, 100 samples each |
-| sequencer_block | 415, sequencer alone | 165 | tt, slow, fast |
-| cell_leakage | 200, one cell | 2 | fast |
+The CI run took 29.0 minutes on 8 cores and 141 core-minutes (8,342 s user and
+113 s system time of `/usr/bin/time`). It ran six ngspice runs at once, picked
+from the 23.5 GB of memory available, and one whole-circuit run peaked at 2.98 GB.
+At 141 core-minutes, two cores would need a little over 70 minutes, inside CI's
+two hours. We have not run it on two cores. A second clean run, of commit 7e9ae1d, gave the same
+figures to every printed digit in 28.1 minutes and 137 core-minutes, with the same
+peak of 2.98 GB.
 
-The CI run took 45 minutes on 8 cores and 252 core-minutes of CPU. The five march
-runs alone took about 30 minutes each side by side, and on two cores the whole run
-would take about two hours, at CI's limit. This is over the 30 minutes that CI aims
-at, and the march at five corners is the place to save next.
+| bench | simulated time (ns) | wall time of one run in the CI run (s) | corners in CI |
+|---|---|---|---|
+| march | 765 | 768 to 846 | tt, slow, fast, sf, fs |
+| march150 | 512 | 680 | tt |
+| power | 545 | 575 | tt |
+| wakeup | 225 | 212 to 253 | tt, slow, fast, sf, fs |
+| powerdown | 305 | 194 | fast |
+| read_access | 165 | 168 to 185 | tt, slow, fast, sf, fs |
+| smoke | 145 | 162 | tt |
+| sequencer_block | 415, sequencer alone | 48 to 54 | tt, slow, fast |
+
+`signoff run` starts the benches in the order of the specification's rows, so the
+stretch row's march150 and the power bench start last, about 17 minutes in, and
+set the end of the run.
 
 ## Ports
 
@@ -136,6 +164,10 @@ make smoke    # builds the sequencer, writes four words and reads them back at t
 make test     # installs the Python packages and runs the script tests
 ```
 
+`make powerup`, `make crossings` and `make step_study` make the recorded runs. Each
+whole-circuit run holds about 3 GB, so give `make crossings` a `JOBS=N` to suit the
+machine.
+
 `make smoke` prints the row `function_typical` with the count of wrong bits.
 `.ci/run` is what CI runs. It builds from source, runs `make test`, then
 `signoff run signoff/abalone_file.toml` whole, and prints `signoff/pending`.
@@ -147,10 +179,11 @@ make test     # installs the Python packages and runs the script tests
 | `cells/` | one leaf block a file, the array, both decoders and the top level |
 | `rtl/`, `synth/` | the sequencer and its Yosys script |
 | `benches/` | ngspice decks, one a figure family |
-| `scripts/` | netlist and bench generators, the logical-effort fit, the sequencer netlist converter |
+| `scripts/` | netlist and bench generators, the logical-effort fit, the sequencer netlist converter, the step study and the crossings runner |
 | `signoff/` | the configuration, the locked limits and the pending list |
+| `corners/` | the crossings configuration, which adds six corners to the main one |
 | `tests/` | script tests, their cases, and the planted faults |
-| `doc/` | design review, design failures, decoder sizes |
+| `doc/` | design review, design failures, decoder sizes, the step study, the crossings and the power-up runs |
 
 `cells/array.sp`, `cells/abalone_file.sp` and the whole-circuit benches are
 generated by `scripts/make_netlists.py` and `scripts/make_benches.py`, and
