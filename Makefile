@@ -2,9 +2,9 @@ PYTHON ?= python3
 CONFIG := signoff/abalone_file.toml
 CORNER ?= tt
 
-.PHONY: all setup sequencer netlists generated sizes test smoke sim signoff powerup step_study crossings clean
+.PHONY: all setup sequencer layout layout_plot netlists generated sizes test smoke sim signoff powerup step_study crossings clean
 
-all: sequencer
+all: sequencer layout
 
 # SETUP
 setup:
@@ -18,6 +18,17 @@ build/sequencer/sequencer.spice: rtl/sequencer.sv synth/sequencer.tcl scripts/ne
 
 sequencer: build/sequencer/sequencer.spice
 
+# READ DECODER LAYOUT
+build/gds/rdecoder.gds: layout/rdecoder.py
+	$(PYTHON) layout/rdecoder.py --out $@
+
+layout: build/gds/rdecoder.gds
+
+# The plot names the commit whose script drew it.
+layout_plot: layout
+	$(PYTHON) scripts/plot_layout.py build/gds/rdecoder.gds doc/rdecoder_layout.png \
+		--title "rdecoder drawn by layout/rdecoder.py at commit $$(git describe --always --dirty)"
+
 # GENERATED NETLISTS AND BENCHES
 netlists:
 	$(PYTHON) scripts/make_netlists.py
@@ -28,7 +39,7 @@ generated: netlists
 	git diff --exit-code -- cells/array.sp cells/abalone_file.sp benches/
 
 # DECODER SIZES
-sizes:
+sizes: layout
 	signoff sim $(CONFIG) gate_delay --corner tt > build/gate_delay.txt
 	$(PYTHON) scripts/logical_effort.py build/signoff/abalone_file.sim.gate_delay/spec/gate_delay/tt/run.log > doc/decoder_sizes.txt
 
@@ -37,24 +48,25 @@ test: setup sequencer
 	$(PYTHON) -m pytest -q tests
 
 # MAIN JOB
-smoke: setup sequencer
+smoke: setup sequencer layout
 	signoff sim $(CONFIG) smoke --corner tt
 
-sim: sequencer
+sim: sequencer layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: sequencer
+signoff: sequencer layout
 	signoff run $(CONFIG)
+	signoff run signoff/read_decoder.toml
 
 # RECORDED RUNS
 # Outside CI. Each whole-circuit run holds about 3 GB.
-powerup: sequencer
+powerup: sequencer layout
 	signoff sim $(CONFIG) powerup_vdd_first powerup_vddao_first --corner slow,fast -j 4 --out build/powerup
 
-step_study: sequencer
+step_study: sequencer layout
 	$(PYTHON) scripts/step_study.py -j 3
 
-crossings: sequencer
+crossings: sequencer layout
 	$(PYTHON) scripts/crossings.py $(if $(JOBS),-j $(JOBS))
 
 clean:

@@ -1,7 +1,5 @@
 read decoder alone, decode time and unselected wordlines
 
-.include cells/rdecoder.sp
-
 * SUPPLY AND SOURCES
 vsupply vddp 0 {vdd}
 vclock clock_source 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)

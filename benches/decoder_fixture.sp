@@ -49,13 +49,13 @@ xenable enable_b en vddp 0 bench_inverter n=1.0 p=2.0
 xclock1 clk clock1 vddp 0 bench_inverter n=1.5 p=3.0
 xclock2 clock1 clock2 vddp 0 bench_inverter n=2.0 p=4.0
 xclock3 clock2 clock3 vddp 0 bench_inverter n=1.5 p=3.0
-xclock4 clock3 ph vddp 0 bench_inverter n=4.0 p=8.0 $ ten feet and two wlen gates, about 40 fF
+xclock4 clock3 ph vddp 0 bench_inverter n=4.0 p=8.0 $ nine feet, the wlen gate and the drawn ph line, about 70 fF
 xlate3 clock2 late3 vddp 0 bench_inverter
 xlate4 late3 late4 vddp 0 bench_inverter
 xlate5 late4 late5 vddp 0 bench_inverter
 xlate6 late5 late6 vddp 0 bench_inverter
 xlate7 late6 late7 vddp 0 bench_inverter n=0.84 p=1.68
-xprecharge clock1 late7 pre_n vddp 0 bench_nand2 n=2.0 p=3.0 $ ten precharge gates, about 12 fF
+xprecharge clock1 late7 pre_n vddp 0 bench_nand2 n=2.0 p=3.0 $ nine precharge gates and the drawn pre_n line, about 50 fF
 
 * DECODER
 xdut a0 a0b a1 a1b a2 a2b a3 a3b ph pre_n en clamp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddp 0 rdecoder

@@ -30,7 +30,7 @@ xn28 ckdb ckd vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=
 * READ PHASE
 xp5 n3 n2 vddp vddp sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ into the rph stage, fanout 4
 xn5 n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ half the PMOS
-xp6 rph n3 vddp vddp sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66 $ ten feet, two wlen gates and wire, about 45 fF, fanout 4
+xp6 rph n3 vddp vddp sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66 $ nine feet, the wlen gate and the drawn line, about 70 fF, fanout 6
 xn6 rph n3 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ half the PMOS
 
 * LATE TAPS
@@ -49,7 +49,7 @@ xn12 d8 d7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 
 * READ PRECHARGE
 * Only the release at CLK rise is timed, so the n1 PMOS is wide and the rest are small.
-xp13a rpre_n n1 vddp vddp sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ 16 bitline, ten predecode and the replica precharge gates, about 45 fF
+xp13a rpre_n n1 vddp vddp sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ 16 bitline and nine predecode precharge gates and the drawn line, about 75 fF
 xp13b rpre_n d7 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ unit, holds rpre_n through the high phase
 xn13a rpre_n n1 rpre_n_mid vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.353 pd=3.94 ps=0.42 $ series pair, the whole low phase to precharge
 xn13b rpre_n_mid d7 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0 as=0.487 pd=0 ps=3.94 $ series pair

@@ -1,10 +1,11 @@
 .subckt rdecoder a0 a0b a1 a1b a2 a2b a3 a3b ph pre_n en clamp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddp vss
 
-* PREDECODE GROUPS
-* Group B's row enable is never used, so its en is tied low and its wlen gate stays quiet.
-* Its replica still discharges every phase, which keeps the two groups an equal load on ph.
-xgroup_a a0 a0b a1 a1b ph pre_n en pa0 pa1 pa2 pa3 wlen vddp vss predecoder
-xgroup_b a2 a2b a3 a3b ph pre_n vss pb0 pb1 pb2 pb3 wlen_unused vddp vss predecoder
+* PREDECODE GROUPS AND ROW ENABLE
+* One replica line serves both groups, since every predecode line is the same gate with
+* the same load.
+xgroup_a a0 a0b a1 a1b ph pre_n pa0 pa1 pa2 pa3 vddp vss predecoder
+xgroup_b a2 a2b a3 a3b ph pre_n pb0 pb1 pb2 pb3 vddp vss predecoder
+xenable ph pre_n en wlen vddp vss row_enable
 
 * ROWS
 xrow0 pa0 pb0 wlen wl0 vddp vss row_driver
@@ -25,31 +26,119 @@ xrow14 pa2 pb3 wlen wl14 vddp vss row_driver
 xrow15 pa3 pb3 wlen wl15 vddp vss row_driver
 
 * CLAMPS
-xc0 wl0 clamp vss wl_clamp
-xc1 wl1 clamp vss wl_clamp
-xc2 wl2 clamp vss wl_clamp
-xc3 wl3 clamp vss wl_clamp
-xc4 wl4 clamp vss wl_clamp
-xc5 wl5 clamp vss wl_clamp
-xc6 wl6 clamp vss wl_clamp
-xc7 wl7 clamp vss wl_clamp
-xc8 wl8 clamp vss wl_clamp
-xc9 wl9 clamp vss wl_clamp
-xc10 wl10 clamp vss wl_clamp
-xc11 wl11 clamp vss wl_clamp
-xc12 wl12 clamp vss wl_clamp
-xc13 wl13 clamp vss wl_clamp
-xc14 wl14 clamp vss wl_clamp
-xc15 wl15 clamp vss wl_clamp
-
-* WIRE
-cw_pa0 pa0 vss 6f $ predecode line along 16 rows
-cw_pa1 pa1 vss 6f $ predecode line along 16 rows
-cw_pa2 pa2 vss 6f $ predecode line along 16 rows
-cw_pa3 pa3 vss 6f $ predecode line along 16 rows
-cw_pb0 pb0 vss 6f $ predecode line along 16 rows
-cw_pb1 pb1 vss 6f $ predecode line along 16 rows
-cw_pb2 pb2 vss 6f $ predecode line along 16 rows
-cw_pb3 pb3 vss 6f $ predecode line along 16 rows
-cw_wlen wlen vss 6f $ along 16 rows, like a predecode line
+xclamp0 wl0 clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ wl_clamp, minimum, since it only holds a wordline with its driver off
+xclamp1 wl1 clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclamp2 wl2 clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclamp3 wl3 clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclamp4 wl4 clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclamp5 wl5 clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclamp6 wl6 clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclamp7 wl7 clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclamp8 wl8 clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclamp9 wl9 clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclamp10 wl10 clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclamp11 wl11 clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclamp12 wl12 clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclamp13 wl13 clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclamp14 wl14 clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclamp15 wl15 clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends rdecoder
+
+.subckt predecoder a0 a0b a1 a1b ph pre_n p0 p1 p2 p3 vddp vss
+
+* LINE 0
+xpre_line0 line0 pre_n vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ line_dynamic size 2, precharges in the idle phase
+xkeep_line0 line0 line0_buffer vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel, a few percent of one pull-down branch
+xna_line0 line0 a0 line0_foot vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.353 pd=3.94 ps=0.42 $ line_dynamic size 2, two in series with the foot
+xnb_line0 line0 a1 line0_foot vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0 pd=3.94 ps=0 $ parallel branch on the same foot diffusion
+xfoot_line0 line0_foot ph vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0 as=0.487 pd=0 ps=3.94 $ same width as a data device
+xbn_line0 line0_buffer line0 vss vss sky130_fd_pr__nfet_01v8 w=2.08 l=0.15 ad=0.603 as=0.603 pd=4.74 ps=4.74 $ line_buffer, also the keeper feedback, below its logical-effort size to save switched charge
+xbp_line0 line0_buffer line0 vddp vddp sky130_fd_pr__pfet_01v8 w=4.16 l=0.15 ad=1.21 as=1.21 pd=8.9 ps=8.9 $ line_buffer
+xdn_line0 p0 line0_buffer vss vss sky130_fd_pr__nfet_01v8 w=2.72 l=0.15 ad=0.789 as=0.789 pd=6.02 ps=6.02 $ line_driver, four row gates and 24 fF of drawn line, below its logical-effort size like the buffer
+xdp_line0 p0 line0_buffer vddp vddp sky130_fd_pr__pfet_01v8 w=5.44 l=0.15 ad=1.58 as=1.58 pd=11.46 ps=11.46 $ line_driver
+
+* LINE 1
+xpre_line1 line1 pre_n vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as in line 0
+xkeep_line1 line1 line1_buffer vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as in line 0
+xna_line1 line1 a0b line1_foot vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.353 pd=3.94 ps=0.42 $ as in line 0
+xnb_line1 line1 a1 line1_foot vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0 pd=3.94 ps=0 $ as in line 0
+xfoot_line1 line1_foot ph vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0 as=0.487 pd=0 ps=3.94 $ as in line 0
+xbn_line1 line1_buffer line1 vss vss sky130_fd_pr__nfet_01v8 w=2.08 l=0.15 ad=0.603 as=0.603 pd=4.74 ps=4.74 $ as in line 0
+xbp_line1 line1_buffer line1 vddp vddp sky130_fd_pr__pfet_01v8 w=4.16 l=0.15 ad=1.21 as=1.21 pd=8.9 ps=8.9 $ as in line 0
+xdn_line1 p1 line1_buffer vss vss sky130_fd_pr__nfet_01v8 w=2.72 l=0.15 ad=0.789 as=0.789 pd=6.02 ps=6.02 $ as in line 0
+xdp_line1 p1 line1_buffer vddp vddp sky130_fd_pr__pfet_01v8 w=5.44 l=0.15 ad=1.58 as=1.58 pd=11.46 ps=11.46 $ as in line 0
+
+* LINE 2
+xpre_line2 line2 pre_n vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as in line 0
+xkeep_line2 line2 line2_buffer vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as in line 0
+xna_line2 line2 a0 line2_foot vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.353 pd=3.94 ps=0.42 $ as in line 0
+xnb_line2 line2 a1b line2_foot vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0 pd=3.94 ps=0 $ as in line 0
+xfoot_line2 line2_foot ph vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0 as=0.487 pd=0 ps=3.94 $ as in line 0
+xbn_line2 line2_buffer line2 vss vss sky130_fd_pr__nfet_01v8 w=2.08 l=0.15 ad=0.603 as=0.603 pd=4.74 ps=4.74 $ as in line 0
+xbp_line2 line2_buffer line2 vddp vddp sky130_fd_pr__pfet_01v8 w=4.16 l=0.15 ad=1.21 as=1.21 pd=8.9 ps=8.9 $ as in line 0
+xdn_line2 p2 line2_buffer vss vss sky130_fd_pr__nfet_01v8 w=2.72 l=0.15 ad=0.789 as=0.789 pd=6.02 ps=6.02 $ as in line 0
+xdp_line2 p2 line2_buffer vddp vddp sky130_fd_pr__pfet_01v8 w=5.44 l=0.15 ad=1.58 as=1.58 pd=11.46 ps=11.46 $ as in line 0
+
+* LINE 3
+xpre_line3 line3 pre_n vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as in line 0
+xkeep_line3 line3 line3_buffer vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as in line 0
+xna_line3 line3 a0b line3_foot vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.353 pd=3.94 ps=0.42 $ as in line 0
+xnb_line3 line3 a1b line3_foot vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0 pd=3.94 ps=0 $ as in line 0
+xfoot_line3 line3_foot ph vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0 as=0.487 pd=0 ps=3.94 $ as in line 0
+xbn_line3 line3_buffer line3 vss vss sky130_fd_pr__nfet_01v8 w=2.08 l=0.15 ad=0.603 as=0.603 pd=4.74 ps=4.74 $ as in line 0
+xbp_line3 line3_buffer line3 vddp vddp sky130_fd_pr__pfet_01v8 w=4.16 l=0.15 ad=1.21 as=1.21 pd=8.9 ps=8.9 $ as in line 0
+xdn_line3 p3 line3_buffer vss vss sky130_fd_pr__nfet_01v8 w=2.72 l=0.15 ad=0.789 as=0.789 pd=6.02 ps=6.02 $ as in line 0
+xdp_line3 p3 line3_buffer vddp vddp sky130_fd_pr__pfet_01v8 w=5.44 l=0.15 ad=1.58 as=1.58 pd=11.46 ps=11.46 $ as in line 0
+
+.ends predecoder
+
+.subckt row_enable ph pre_n en wlen vddp vss
+
+* REPLICA LINE
+xpre_replica replica pre_n vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as in the lines
+xkeep_replica replica replica_buffer vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as in the lines
+xna_replica replica vddp replica_foot vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.353 pd=3.94 ps=0.42 $ as in the lines, gate tied on like the one mismatch of the slowest line
+xnb_replica replica vss replica_foot vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0 pd=3.94 ps=0 $ as in the lines, gate tied off
+xfoot_replica replica_foot ph vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0 as=0.487 pd=0 ps=3.94 $ as in the lines
+xbn_replica replica_buffer replica vss vss sky130_fd_pr__nfet_01v8 w=2.08 l=0.15 ad=0.603 as=0.603 pd=4.74 ps=4.74 $ as in the lines
+xbp_replica replica_buffer replica vddp vddp sky130_fd_pr__pfet_01v8 w=4.16 l=0.15 ad=1.21 as=1.21 pd=8.9 ps=8.9 $ as in the lines
+xdn_replica replica_out replica_buffer vss vss sky130_fd_pr__nfet_01v8 w=2.72 l=0.15 ad=0.789 as=0.789 pd=6.02 ps=6.02 $ as in the lines, into the same row gate load and wire
+xdp_replica replica_out replica_buffer vddp vddp sky130_fd_pr__pfet_01v8 w=5.44 l=0.15 ad=1.58 as=1.58 pd=11.46 ps=11.46 $ as in the lines
+
+* REPLICA LOAD
+xload_n0 vss replica_out vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=0.15 ad=0.476 as=0.476 pd=3.86 ps=3.86 $ gate of one row_nand3 input
+xload_p0 vddp replica_out vddp vddp sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.316 as=0.316 pd=2.76 ps=2.76 $ gate of one row_nand3 input
+xload_n1 vss replica_out vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=0.15 ad=0.476 as=0.476 pd=3.86 ps=3.86 $ as above
+xload_p1 vddp replica_out vddp vddp sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.316 as=0.316 pd=2.76 ps=2.76 $ as above
+xload_n2 vss replica_out vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=0.15 ad=0.476 as=0.476 pd=3.86 ps=3.86 $ as above
+xload_p2 vddp replica_out vddp vddp sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.316 as=0.316 pd=2.76 ps=2.76 $ as above
+xload_n3 vss replica_out vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=0.15 ad=0.476 as=0.476 pd=3.86 ps=3.86 $ as above
+xload_p3 vddp replica_out vddp vddp sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.316 as=0.316 pd=2.76 ps=2.76 $ as above
+
+* ROW ENABLE
+xsense_n done replica_out vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ replica_sense at three times the unit, since the drawn done node made its stage the slowest
+xsense_p done replica_out vddp vddp sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ replica_sense
+xwn_done wlen_n done wlen_mid2 vss sky130_fd_pr__nfet_01v8 w=4.11 l=0.15 ad=1.192 as=0.863 pd=8.8 ps=0.42 $ wlen_nand3, done arrives last so it sits at the top
+xwn_en wlen_mid2 en wlen_mid1 vss sky130_fd_pr__nfet_01v8 w=4.11 l=0.15 ad=0 as=0.863 pd=0 ps=0.42 $ wlen_nand3
+xwn_ph wlen_mid1 ph vss vss sky130_fd_pr__nfet_01v8 w=4.11 l=0.15 ad=0 as=1.192 pd=0 ps=8.8 $ wlen_nand3
+xwp_done wlen_n done vddp vddp sky130_fd_pr__pfet_01v8 w=2.74 l=0.15 ad=0.794 as=0.794 pd=6.06 ps=6.06 $ wlen_nand3
+xwp_en wlen_n en vddp vddp sky130_fd_pr__pfet_01v8 w=2.74 l=0.15 ad=0.794 as=0.794 pd=6.06 ps=6.06 $ wlen_nand3
+xwp_ph wlen_n ph vddp vddp sky130_fd_pr__pfet_01v8 w=2.74 l=0.15 ad=0.794 as=0.794 pd=6.06 ps=6.06 $ wlen_nand3, ends the row enable at the phase end
+xdn_wlen wlen wlen_n vss vss sky130_fd_pr__nfet_01v8 w=5.53 l=0.15 ad=1.609 as=1.609 pd=11.64 ps=11.64 $ wlen_driver, 16 row gates and 35 fF of drawn line
+xdp_wlen wlen wlen_n vddp vddp sky130_fd_pr__pfet_01v8 w=11.07 l=0.15 ad=3.207 as=3.207 pd=22.72 ps=22.72 $ wlen_driver
+.ends row_enable
+
+.subckt row_driver pa pb wlen wl vddp vss
+
+* ROW GATE
+xn_wlen wl_n wlen mid2 vss sky130_fd_pr__nfet_01v8 w=1.64 l=0.15 ad=0.476 as=0.344 pd=3.86 ps=0.42 $ row_nand3 size 1.30, wlen arrives last so it sits at the top
+xn_pb mid2 pb mid1 vss sky130_fd_pr__nfet_01v8 w=1.64 l=0.15 ad=0 as=0.344 pd=0 ps=0.42 $ row_nand3
+xn_pa mid1 pa vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=0.15 ad=0 as=0.476 pd=0 ps=3.86 $ row_nand3
+xp_wlen wl_n wlen vddp vddp sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.316 as=0.316 pd=2.76 ps=2.76 $ row_nand3, releases the wordline at the phase end
+xp_pb wl_n pb vddp vddp sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.316 as=0.316 pd=2.76 ps=2.76 $ row_nand3
+xp_pa wl_n pa vddp vddp sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.316 as=0.316 pd=2.76 ps=2.76 $ row_nand3
+
+* WORDLINE DRIVER
+xn_wl wl wl_n vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=0.15 ad=0.577 as=0.577 pd=4.56 ps=4.56 $ row_driver size 4.74, 16 um of access gates and 10 fF
+xp_wl wl wl_n vddp vddp sky130_fd_pr__pfet_01v8 w=3.98 l=0.15 ad=1.158 as=1.158 pd=8.54 ps=8.54 $ row_driver
+.ends row_driver

@@ -17,19 +17,25 @@ UNIT_WIDTHS = {
 MINIMUM_WIDTH = 0.42
 
 # LOADS
-WORDLINE_WIRE_FF = 8.0
-LINE_WIRE_FF = 6.0
-WLEN_WIRE_FF = 6.0
+# Wire loads inside the read decoder come from its extracted layout, rounded up. Each
+# wordline also carries 8 fF across the array.
+WORDLINE_WIRE_FF = 8.0 + 2.0
+LINE_WIRE_FF = 24.0
+WLEN_WIRE_FF = 35.0
+DONE_WIRE_FF = 5.0
+WLEN_N_WIRE_FF = 8.0
+ROW_WIRE_FF = 4.0
 READ_GATES = (16, 1.0)
 ROWS = 16
 LINE_FANOUT = 4
 
-# The data gate is held at twice the unit so that ten feet and two wlen gates on the
-# phase clock stay near the 50 fF that phase_gen drives.
+# The data gate is held at twice the unit to keep the nine feet small on the phase
+# clock, which also carries the drawn ph line.
 DYNAMIC_SIZE = 2.0
 
-# The replica sense inverter loads the replica line, so it stays at unit size.
-SENSE_SIZE = 1.0
+# The replica sense inverter loads the replica line, whose wire and four row gates hold
+# about 35 fF, so twice the unit adds only a few percent to it.
+SENSE_SIZE = 2.0
 
 KEEPER_GATE_UM2 = 0.42 * 1.0
 
@@ -166,7 +172,8 @@ def decoder_sizes(tau, parameters, unit_cin):
 
     # WLEN TO WORDLINE
     enable_names = ["replica_sense", "wlen_nand3", "wlen_driver", "row_nand3", "row_driver"]
-    enable_stages = [("inv", 1, 0.0), ("nand3", 1, 0.0), ("inv", ROWS, WLEN_WIRE_FF), ("nand3", 1, 0.0), ("inv", 1, 0.0)]
+    enable_stages = [("inv", 1, DONE_WIRE_FF), ("nand3", 1, WLEN_N_WIRE_FF), ("inv", ROWS, WLEN_WIRE_FF),
+                     ("nand3", 1, ROW_WIRE_FF), ("inv", 1, 0.0)]
     cins, efforts = size_path(enable_stages, SENSE_SIZE * unit_cin["inv"], wordline, parameters)
     print(f"\nread port, wordline load {wordline:.1f} fF ({count} gates of {width} um and {WORDLINE_WIRE_FF:.0f} fF wire)")
     enable_delay = report_path("replica sense to wordline", enable_names, enable_stages, cins, efforts, tau, parameters, unit_cin)
@@ -181,7 +188,7 @@ def decoder_sizes(tau, parameters, unit_cin):
 
     # The write port evaluates through the whole low phase, so its lines and rows are
     # kept near minimum for active power, and only its row enable keeps these sizes.
-    print("\nwrite port, not sized for delay: near-minimum lines and rows, row enable as the read port")
+    print("\nwrite port, not sized for delay: near-minimum lines and rows, row enable for 16 row gates and 6 fF")
     return cins, line_cins
 
 

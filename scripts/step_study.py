@@ -11,11 +11,13 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 REFERENCE = "trap_20ps"
+CHOSEN = "gear_100ps"
 SETTINGS = {
     "trap_20ps": ("trap", "20p"),
-    "trap_1ns": ("trap", "1n"),
+    "gear_100ps": ("gear", "100p"),
     "trap_100ps": ("trap", "100p"),
     "gear_1ns": ("gear", "1n"),
+    "trap_1ns": ("trap", "1n"),
 }
 CORNERS = ["tt", "slow", "fast", "sf", "fs"]
 FIGURES = ["access_ns", "failures", "cell_failures"]
@@ -27,9 +29,9 @@ FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 def cases(settings):
     """Each (bench, corner, setting) that the study runs, longest first."""
-    runs = [("march", "tt", s) for s in (REFERENCE, "gear_1ns")]
-    runs += [("powerup_vddao_first", "slow", s) for s in (REFERENCE, "trap_100ps", "gear_1ns")]
-    runs += [("read_access", c, s) for c in CORNERS for s in (REFERENCE, "trap_100ps", "gear_1ns")]
+    runs = [("march", "tt", s) for s in (REFERENCE, CHOSEN)]
+    runs += [("powerup_vddao_first", "slow", s) for s in (REFERENCE, CHOSEN, "trap_100ps", "gear_1ns")]
+    runs += [("read_access", c, s) for c in CORNERS for s in (REFERENCE, CHOSEN, "trap_100ps")]
     runs += [("smoke", "tt", s) for s in SETTINGS]
     return [run for run in runs if run[2] in settings]
 

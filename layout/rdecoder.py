@@ -1,0 +1,422 @@
+"""Draws the read decoder, rdecoder, on sky130A layers with gdstk."""
+
+import argparse
+from pathlib import Path
+
+import gdstk
+
+# LAYERS
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+MET1_LABEL = (68, 5)
+VIA = (68, 44)
+MET2 = (69, 20)
+MET2_LABEL = (69, 5)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+
+# RULES IN USE
+# Region and gate pitch are wider than the rules need, so that a gate's local interconnect
+# strip can run up over the gate to any track, between the source and drain strips.
+CONTACT = 0.17
+REGION = 0.55
+TAP_WIDTH = 0.41
+TAP_HEIGHT = 0.53
+DIFF_SPACE = 0.27
+WELL_TO_NDIFF = 0.34
+WELL_OVER_PDIFF = 0.18
+IMPLANT_OVER_DIFF = 0.125
+PAD_TO_DIFF = 0.235
+TRACK_WIDTH = 0.23
+RAIL = 0.24
+VIA_PAD = (0.32, 0.26)
+LINE_WIDTH = 0.26
+LINE_PITCH = 0.7
+
+# STRIPS
+# Every strip draws its diffusion in one band with gate contacts below it, vss along its
+# bottom edge and vddp along its top edge, and met1 tracks across it.
+DIFF_BOTTOM = 0.80
+ROW_HEIGHT = 2.72
+ROW_TALLEST = 1.65
+# WLEN takes the track next to the gate contacts, since it reaches two gates in every row,
+# and the track above it stays empty left of the drivers, away from the predecode inputs.
+ROW_TRACKS = {"wlen": 0.56, "pa": 1.36, "wl": 1.36, "wl_n": 1.76, "clamp": 1.76, "pb": 2.16}
+# Group strips are not held to the row pitch, so their devices take fewer, taller fingers
+# and the strips stay short.
+GROUP_HEIGHT = 4.4
+GROUP_PITCH = 4.7
+GROUP_TALLEST = 3.0
+GROUP_TRACK_Y = [0.56 + 0.4 * k for k in range(8)]
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
+
+
+def square(cell, layer, x, y, size):
+    box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def mcon(cell, x, y):
+    square(cell, MCON, x, y, CONTACT)
+    box(cell, MET1, x - 0.145, y - 0.115, x + 0.145, y + 0.115)
+
+
+def via(cell, x, y):
+    square(cell, VIA, x, y, 0.15)
+    box(cell, MET1, x - VIA_PAD[0] / 2, y - VIA_PAD[1] / 2, x + VIA_PAD[0] / 2, y + VIA_PAD[1] / 2)
+    box(cell, MET2, x - LINE_WIDTH / 2, y - 0.16, x + LINE_WIDTH / 2, y + 0.16)
+
+
+class Strip:
+    """One band of devices between a vss rail and a vddp rail, with met1 tracks across it."""
+
+    def __init__(self, name, height, tallest, tracks, shared_rails=False):
+        self.cell = gdstk.Cell(name)
+        self.height = height
+        self.tallest = tallest
+        self.shared_rails = shared_rails
+        self.rail_contact = 0.0 if shared_rails else 0.12
+        self.tracks = tracks
+        self.x = 0.0
+        self.pieces = []
+        self.spans = {}
+        self.gates = {}
+        self.kind = None
+
+    # TRACKS AND RAILS
+
+    def reach(self, net, x, y_low, y_high):
+        """Covers contacts at x from y_low to y_high and carries them to the net's rail or track."""
+        box(self.cell, LI, x - 0.085, y_low, x + 0.085, y_high)
+        if net == "vss":
+            box(self.cell, LI, x - 0.085, self.rail_contact - 0.085, x + 0.085, y_high)
+            mcon(self.cell, x, self.rail_contact)
+            return
+        if net == "vddp":
+            box(self.cell, LI, x - 0.085, y_low, x + 0.085, self.height - self.rail_contact + 0.085)
+            mcon(self.cell, x, self.height - self.rail_contact)
+            return
+        if net not in self.tracks:
+            return
+        y = self.tracks[net]
+        box(self.cell, LI, x - 0.085, min(y_low, y - 0.085), x + 0.085, max(y_high, y + 0.085))
+        mcon(self.cell, x, y)
+        low, high = self.spans.get(net, (x, x))
+        self.spans[net] = (min(low, x), max(high, x))
+
+    def extend(self, net, x):
+        """Stretches a track to x, where the level above may drop a via."""
+        low, high = self.spans[net]
+        self.spans[net] = (min(low, x), max(high, x))
+
+    # DEVICES
+
+    def start(self, kind):
+        if self.kind is None:
+            pass
+        elif self.kind != kind:
+            self.x += WELL_TO_NDIFF + WELL_OVER_PDIFF
+        else:
+            self.x += DIFF_SPACE
+        self.kind = kind
+
+    def tap(self, kind):
+        """A substrate tap (kind n) or a well tap (kind p), tied to its rail."""
+        self.start(kind)
+        x0 = self.x
+        box(self.cell, TAP, x0, DIFF_BOTTOM, x0 + TAP_WIDTH, DIFF_BOTTOM + TAP_HEIGHT)
+        centre = x0 + TAP_WIDTH / 2
+        square(self.cell, LICON, centre, DIFF_BOTTOM + TAP_HEIGHT / 2, CONTACT)
+        y = DIFF_BOTTOM + TAP_HEIGHT / 2
+        self.reach("vss" if kind == "n" else "vddp", centre, y - 0.165, y + 0.165)
+        self.x = x0 + TAP_WIDTH
+        self.pieces.append((kind, "tap", x0, self.x))
+
+    def device(self, kind, width, gates, regions, length=0.15):
+        """One diffusion with its gates in a row; regions are the nets between and beside them."""
+        assert len(regions) == len(gates) + 1 and width <= self.tallest + 1e-9
+        self.start(kind)
+        x0 = self.x
+        top = DIFF_BOTTOM + width
+        count = int((width - 0.12 - CONTACT) / (2 * CONTACT) + 1e-9) + 1
+        first = snap(DIFF_BOTTOM + width / 2 - (count - 1) * CONTACT)
+        x = x0
+        for index, net in enumerate(regions):
+            centre = x + REGION / 2
+            for k in range(count):
+                square(self.cell, LICON, centre, first + 2 * CONTACT * k, CONTACT)
+            self.reach(net, centre, first - 0.165, first + 2 * CONTACT * (count - 1) + 0.165)
+            x += REGION
+            if index == len(gates):
+                break
+
+            # gate, with its contact below the diffusion
+            gate = x + length / 2
+            pad_top = DIFF_BOTTOM - PAD_TO_DIFF + 0.08
+            box(self.cell, POLY, x, pad_top - 0.33, x + length, top + 0.13)
+            half = max(length, 0.27) / 2
+            box(self.cell, POLY, gate - half, pad_top - 0.33, gate + half, pad_top)
+            square(self.cell, LICON, gate, pad_top - 0.165, CONTACT)
+            box(self.cell, NPC, gate - half - 0.05, pad_top - 0.35, gate + half + 0.05, pad_top + 0.02)
+            self.reach(gates[index], gate, pad_top - 0.33, pad_top)
+            self.gates.setdefault(gates[index], []).append(gate)
+            x += length
+        box(self.cell, DIFF, x0, DIFF_BOTTOM, x, top)
+        self.x = x
+        self.pieces.append((kind, "device", x0, x))
+
+    # FINISH
+
+    def finish(self, right=None, well_full_height=False):
+        """Draws implants, wells, rails and tracks, and returns the strip's width."""
+        width = snap((right if right is not None else self.x) + 0.4)
+        low, high = DIFF_BOTTOM - 0.18, DIFF_BOTTOM + self.tallest + 0.18
+
+        # implants, split halfway between pieces of other kinds
+        # In mirrored rows they run to the cell edge, to merge with the neighbour's.
+        bottom, top = (0, self.height) if self.shared_rails else (low, high)
+        for index, (kind, what, x0, x1) in enumerate(self.pieces):
+            before = self.pieces[index - 1] if index else None
+            after = self.pieces[index + 1] if index + 1 < len(self.pieces) else None
+            left = (before[3] + x0) / 2 if before else x0 - IMPLANT_OVER_DIFF
+            right_edge = (x1 + after[2]) / 2 if after else x1 + IMPLANT_OVER_DIFF
+            n_implant = (kind == "n") == (what == "device")
+            box(self.cell, NSDM if n_implant else PSDM, left, bottom, right_edge, top)
+
+        # well over each run of p pieces
+        runs = []
+        for kind, _, x0, x1 in self.pieces:
+            if kind == "p" and runs and runs[-1][2]:
+                runs[-1][1] = x1
+            else:
+                runs.append([x0, x1, kind == "p"])
+        for x0, x1, is_p in runs:
+            if is_p:
+                bottom, top = (0, self.height) if well_full_height else (low, high)
+                box(self.cell, NWELL, x0 - WELL_OVER_PDIFF, bottom, x1 + WELL_OVER_PDIFF, top)
+
+        # A shared rail sits on the cell edge, half in the mirrored neighbour.
+        reach = RAIL if self.shared_rails else 0
+        box(self.cell, MET1, 0, -reach, width, RAIL)
+        box(self.cell, MET1, 0, self.height - RAIL, width, self.height + reach)
+        for net, (x0, x1) in self.spans.items():
+            y = self.tracks[net]
+            box(self.cell, MET1, x0 - 0.145, y - TRACK_WIDTH / 2, x1 + 0.145, y + TRACK_WIDTH / 2)
+            for other, (u0, u1) in self.spans.items():
+                if other != net and self.tracks[other] == y and u0 < x1 + 0.43 and x0 < u1 + 0.43:
+                    raise ValueError(f"{self.cell.name}: tracks {net} and {other} overlap")
+        self.width = width
+        return width
+
+
+# CELLS
+
+def row_cell(bus):
+    """One row: the NAND3 row gate, the wordline driver and the wordline clamp."""
+    strip = Strip("row", ROW_HEIGHT, ROW_TALLEST, ROW_TRACKS, shared_rails=True)
+    strip.x = bus
+    strip.tap("n")
+    strip.device("n", 1.64, ["pa", "pb", "wlen"], ["vss", "mid1", "mid2", "wl_n"])  # row_nand3 stack
+    strip.device("p", 1.09, ["wlen", "pb", "pa"], ["wl_n", "vddp", "wl_n", "vddp"])  # row_nand3 pull-ups
+    strip.device("p", 1.325, ["wl_n"] * 3, ["vddp", "wl", "vddp", "wl"])  # 3.98 um row_driver
+    strip.tap("p")
+    strip.device("n", 0.995, ["wl_n"] * 2, ["vss", "wl", "vss"])  # 1.99 um row_driver
+    strip.device("n", 0.42, ["clamp"], ["wl", "vss"])  # wl_clamp
+    strip.tap("n")
+    strip.extend("wl", snap(strip.x + 0.4) - 0.145)
+    strip.finish(well_full_height=True)
+    return strip
+
+
+def line_cell():
+    """One predecode line: dynamic node, keeper, buffer and line driver."""
+    tracks = dict(zip(["ax", "ay", "ph", "foot", "line", "pre_n", "buffer", "out"], GROUP_TRACK_Y))
+    strip = Strip("predecode_line", GROUP_HEIGHT, GROUP_TALLEST, tracks)
+    strip.tap("n")
+    strip.device("n", 1.68, ["ph"], ["vss", "foot"])  # foot
+    strip.device("n", 1.68, ["ax", "ay"], ["line", "foot", "line"])  # the two mismatch branches
+    strip.device("n", 2.08, ["line"], ["vss", "buffer"])  # line_buffer
+    strip.tap("p")
+    strip.device("p", 0.84, ["pre_n"], ["vddp", "line"])  # precharge
+    strip.device("p", 0.42, ["buffer"], ["line", "vddp"], length=1.0)  # long-channel keeper
+    strip.device("p", 2.08, ["line"] * 2, ["vddp", "buffer", "vddp"])  # 4.16 um line_buffer
+    strip.device("p", 2.72, ["buffer"] * 2, ["vddp", "out", "vddp"])  # 5.44 um line_driver
+    strip.device("n", 2.72, ["buffer"], ["out", "vss"])  # line_driver
+    strip.tap("n")
+    return strip
+
+
+def enable_cell():
+    """The replica sense and the row enable gate and driver, then the replica load by the columns."""
+    tracks = dict(zip(["rep", "done", "en", "ph", "mid2", "mid1", "wlen_n", "wlen"], GROUP_TRACK_Y))
+    strip = Strip("row_enable", GROUP_HEIGHT, GROUP_TALLEST, tracks)
+    strip.tap("n")
+    strip.device("n", 1.26, ["rep"], ["vss", "done"])  # replica_sense, next to the gate it drives
+    strip.device("n", 2.055, ["done", "en", "ph", "ph", "en", "done"],
+                 ["wlen_n", "mid2", "mid1", "vss", "mid1", "mid2", "wlen_n"])  # 4.11 um wlen_nand3 stack, folded
+    strip.tap("p")
+    strip.device("p", 2.74, ["done", "en", "ph"], ["wlen_n", "vddp", "wlen_n", "vddp"])  # wlen_nand3
+    strip.device("p", 2.52, ["rep"], ["vddp", "done"])  # replica_sense
+    strip.device("p", 2.77, ["wlen_n"] * 4, ["vddp", "wlen"] * 2 + ["vddp"])  # 11.07 um wlen_driver
+    strip.device("p", 1.09, ["rep"] * 4, ["vddp"] * 5)  # four row gate inputs of load
+    strip.tap("p")
+    strip.device("n", 2.765, ["wlen_n"] * 2, ["wlen", "vss", "wlen"])  # 5.53 um wlen_driver
+    strip.device("n", 1.64, ["rep"] * 4, ["vss"] * 5)  # four row gate inputs of load
+    strip.tap("n")
+    return strip
+
+
+# FLOOR PLAN
+# Group A sits below the rows and group B above them, so that both groups' lines run the
+# height of the rows, and the row enable starts at the rows' edge. The replica line starts
+# in the strip farthest from the rows, so it is as long as the longest predecode line.
+
+INPUTS = ["vss", "vddp", "ph", "pre_n", "en", "a0", "a0b", "a1", "a1b", "a2", "a2b", "a3", "a3b"]
+COLUMNS = ["pb0", "pb1", "pb2", "pb3", "replica", "pa0", "pa1", "pa2", "pa3", "wlen"]
+LITERALS = [("", ""), ("b", ""), ("", "b"), ("b", "b")]
+ROW_TO_GROUPS = 0.4
+
+
+def links(strip, group, which):
+    """The input lines and columns that one strip's tracks meet."""
+    if which == "enable":
+        return {"en": "en", "ph": "ph", "rep": "replica", "wlen": "wlen"}
+    if which == "replica":
+        return {"ax": "vddp", "ay": "vss", "ph": "ph", "pre_n": "pre_n", "out": "replica"}
+    low, high = ("0", "1") if group == "a" else ("2", "3")
+    first, second = LITERALS[which]
+    return {"ax": f"a{low}{first}", "ay": f"a{high}{second}", "ph": "ph", "pre_n": "pre_n", "out": f"p{group}{which}"}
+
+
+def draw():
+    library = gdstk.Library("abalone_file", unit=1e-6, precision=5e-9)
+    top = gdstk.Cell("rdecoder")
+    line, enable = line_cell(), enable_cell()
+
+    # columns left to right
+    x_input = {name: 0.3 + LINE_PITCH * k for k, name in enumerate(INPUTS)}
+    group_x = x_input[INPUTS[-1]] + 0.6
+    strap_x = group_x + max(line.x, enable.x) + 0.6
+    x_strap = {"vss": strap_x, "vddp": strap_x + LINE_PITCH}
+    x_column = {name: strap_x + 2 * LINE_PITCH + LINE_PITCH * k for k, name in enumerate(COLUMNS)}
+    group_right = x_column[COLUMNS[-1]] + 0.4 - group_x
+    for strip in (line, enable):
+        for net in ("ax", "ay", "ph", "pre_n", "en"):
+            if net in strip.tracks:
+                strip.extend(net, 0.145)
+        for net in ("out", "rep", "wlen"):
+            if net in strip.tracks:
+                strip.extend(net, group_right - 0.145)
+        strip.finish(right=group_right - 0.4)
+    row_x = strap_x - 0.6
+    row = row_cell(x_column[COLUMNS[-1]] + 0.6 - row_x)
+    library.add(line.cell, enable.cell, row.cell, top)
+
+    # group A from the rows down, the rows, then group B from the rows up
+    order_a = [(enable, "enable")] + [(line, k) for k in (3, 2, 1, 0)] + [(line, "replica")]
+    order_b = [(line, k) for k in (3, 2, 1, 0)]
+    rows_y = len(order_a) * GROUP_PITCH + ROW_TO_GROUPS
+    rows_top = rows_y + 16 * ROW_HEIGHT
+    placed = [(strip, "a", which, (len(order_a) - 1 - k) * GROUP_PITCH) for k, (strip, which) in enumerate(order_a)]
+    placed += [(strip, "b", which, rows_top + ROW_TO_GROUPS + 0.2 + k * GROUP_PITCH)
+               for k, (strip, which) in enumerate(order_b)]
+    height = placed[-1][3] + GROUP_HEIGHT
+    reach = {}
+    for strip, group, which, y0 in placed:
+        top.add(gdstk.Reference(strip.cell, (group_x, y0)))
+        for net in ("vss", "vddp"):
+            y = y0 + (RAIL / 2 if net == "vss" else GROUP_HEIGHT - RAIL / 2)
+            box(top, MET1, x_input[net] - 0.16, y - RAIL / 2, group_x + 0.5, y + RAIL / 2)
+            via(top, x_input[net], y)
+            via(top, x_strap[net], y)
+        for net, target in links(strip, group, which).items():
+            y = y0 + strip.tracks[net]
+            x = x_input.get(target, x_column.get(target))
+            if x < group_x:
+                box(top, MET1, x - 0.16, y - TRACK_WIDTH / 2, group_x + 0.5, y + TRACK_WIDTH / 2)
+            via(top, x, y)
+            if target in x_column:
+                low, high = reach.get(target, (y, y))
+                reach[target] = (min(low, y), max(high, y))
+
+    # input lines from their labels to their last via
+    for name, x in x_input.items():
+        high = max(y for y in column_vias(top, x))
+        box(top, MET2, x - LINE_WIDTH / 2, 0, x + LINE_WIDTH / 2, high + 0.16)
+        label(top, name, x, 0.3, MET2_LABEL)
+
+    # rows, mirrored in pairs so that neighbours share a rail
+    # Each row's inputs reach left only as far as their own columns.
+    device_x = row_x + row.pieces[0][2]
+    clamp_x = row_x + row.gates["clamp"][0]
+    for k in range(16):
+        y0 = rows_y + ROW_HEIGHT * k
+        mirrored = k % 2 == 1
+        if mirrored:
+            top.add(gdstk.Reference(row.cell, (row_x, y0 + ROW_HEIGHT), x_reflection=True))
+        else:
+            top.add(gdstk.Reference(row.cell, (row_x, y0)))
+
+        def at(local):
+            return y0 + (ROW_HEIGHT - local if mirrored else local)
+
+        for net, column in (("pa", f"pa{k % 4}"), ("pb", f"pb{k // 4}"), ("wlen", "wlen")):
+            x, y = x_column[column], at(ROW_TRACKS[net])
+            start = row_x + row.spans[net][0]
+            box(top, MET1, x - 0.16, y - TRACK_WIDTH / 2, start, y + TRACK_WIDTH / 2)
+            via(top, x, y)
+            low, high = reach.get(column, (y, y))
+            reach[column] = (min(low, y), max(high, y))
+        via(top, clamp_x, at(ROW_TRACKS["clamp"]))
+        label(top, f"wl{k}", row_x + row.width - 0.2, at(ROW_TRACKS["wl"]), MET1_LABEL)
+    for k in range(17):
+        via(top, x_strap["vss" if k % 2 == 0 else "vddp"], rows_y + ROW_HEIGHT * k)
+
+    # straps, columns and the clamp line
+    # The replica column runs on to the far end of the rows, as a predecode line does.
+    reach["replica"] = (reach["replica"][0], rows_top)
+    for net, x in x_strap.items():
+        box(top, MET2, x - LINE_WIDTH / 2, 0, x + LINE_WIDTH / 2, height)
+    for name, (low, high) in reach.items():
+        x = x_column[name]
+        box(top, MET2, x - LINE_WIDTH / 2, low - 0.16, x + LINE_WIDTH / 2, high + 0.16)
+    box(top, MET2, clamp_x - LINE_WIDTH / 2, 0, clamp_x + LINE_WIDTH / 2, rows_top)
+    label(top, "clamp", clamp_x, 0.3, MET2_LABEL)
+    return library
+
+
+def column_vias(cell, x):
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) == VIA:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            if abs((x0 + x1) / 2 - x) < 1e-3:
+                yield (y0 + y1) / 2
+
+
+def label(cell, text, x, y, layer):
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=layer[1]))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/gds/rdecoder.gds")
+    arguments = parser.parse_args()
+    Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
+    draw().write_gds(arguments.out)
+
+
+if __name__ == "__main__":
+    main()
