@@ -113,9 +113,11 @@ def crossings(config):
     return {corner["name"]: corner for corner in tomllib.loads((ROOT / config).read_text()).get("corner", [])}
 
 
-def commit():
+def commit(note):
+    # The note is this script's own output, so an earlier copy of it does not make the runs' tree differ.
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", f":(exclude){note}"],
+                             cwd=ROOT, capture_output=True, text=True).stdout.strip()
     return f"{head} with uncommitted changes" if changed else head
 
 
@@ -365,7 +367,7 @@ def main(argv=None):
     if not args.collect:
         chosen = [(bench, name) for bench in BENCHES if bench in (args.bench or BENCHES)
                   for name in corners if name in (args.crossing or corners)]
-        revision = commit()
+        revision = commit(args.note)
         print(f"{len(chosen)} runs, {args.jobs} at once, on {revision}", flush=True)
         with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
             started = [pool.submit(run, args.config, bench, name, corners[name], out, args.samples, rows, revision)

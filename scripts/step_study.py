@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 REFERENCE = "trap_20ps"
-CHOSEN = "gear_100ps"
+CHOSEN = "trap_100ps"
 SETTINGS = {
     "trap_20ps": ("trap", "20p"),
     "gear_100ps": ("gear", "100p"),
@@ -30,8 +30,8 @@ FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$")
 def cases(settings):
     """Each (bench, corner, setting) that the study runs, longest first."""
     runs = [("march", "tt", s) for s in (REFERENCE, CHOSEN)]
-    runs += [("powerup_vddao_first", "slow", s) for s in (REFERENCE, CHOSEN, "trap_100ps", "gear_1ns")]
-    runs += [("read_access", c, s) for c in CORNERS for s in (REFERENCE, CHOSEN, "trap_100ps")]
+    runs += [("powerup_vddao_first", "slow", s) for s in (REFERENCE, CHOSEN, "gear_100ps", "gear_1ns")]
+    runs += [("read_access", c, s) for c in CORNERS for s in (REFERENCE, CHOSEN, "gear_100ps")]
     runs += [("smoke", "tt", s) for s in SETTINGS]
     return [run for run in runs if run[2] in settings]
 
