@@ -51,9 +51,9 @@ Crossings
      - high
 
 The first four keep typical res and cap, as sf and fs do. The res and cap corners move only the
-kit's resistor and capacitor models. The schematic netlists hold neither, and their wire loads are
-plain capacitors, so on the schematic the last two crossings give the figures of the slow and
-fast corners.
+kit's resistor and capacitor models. The netlists hold neither, and their wire loads, estimated
+or extracted from the drawn read decoder, are plain capacitors, so the last two crossings give
+the figures of the slow and fast corners.
 
 Runs
 ----
@@ -65,6 +65,8 @@ and crossing, each in its own folder under ``build/crossings`` with one ngspice 
 row fixes its own conditions, as hold_margin holds 1.62 V, the script gives the crossing's values
 again with ``--at``, so that the run stays on the crossing. The mismatch benches, cell_margin and
 decoder_mismatch, run the samples that their command gives, and every other bench runs once.
+The Netlist column repeats what signoff names as schematic. Every bench that holds the read
+decoder simulates its extracted netlist.
 
 .. list-table::
    :header-rows: 1
@@ -77,44 +79,44 @@ decoder_mismatch, run the samples that their command gives, and every other benc
      - Longest run (s)
    * - read_access
      - ``signoff sim corners/crossings.toml read_access --corner CROSSING -j 1 --out build/crossings/read_access/CROSSING --samples 0``
-     - 998e962 with uncommitted changes
-     - schematic of aon_buffer, header, phase_gen, qualify_gate, input_flop and 18 more
-     - 231
+     - 37668f6
+     - schematic of aon_buffer, header, phase_gen, qualify_gate, input_flop and 16 more
+     - 203
    * - smoke
      - ``signoff sim corners/crossings.toml smoke --corner CROSSING -j 1 --out build/crossings/smoke/CROSSING --samples 0``
-     - 998e962 with uncommitted changes
-     - schematic of aon_buffer, header, phase_gen, qualify_gate, input_flop and 18 more
-     - 214
+     - 37668f6
+     - schematic of aon_buffer, header, phase_gen, qualify_gate, input_flop and 16 more
+     - 176
    * - decoder_mismatch
      - ``signoff sim corners/crossings.toml decoder_mismatch --corner CROSSING -j 1 --out build/crossings/decoder_mismatch/CROSSING --samples 5``
-     - 998e962 with uncommitted changes
-     - schematic of predecoder, row_driver, wl_clamp
-     - 84
+     - 37668f6
+     - configured netlists
+     - 96
    * - cell_margin
      - ``signoff sim corners/crossings.toml cell_margin --corner CROSSING -j 1 --out build/crossings/cell_margin/CROSSING --at vdd=VDD --at vddao=VDDAO --samples 5``
-     - 998e962 with uncommitted changes
+     - 37668f6
      - schematic of bitcell
      - 6
    * - decoder_block
      - ``signoff sim corners/crossings.toml decoder_block --corner CROSSING -j 1 --out build/crossings/decoder_block/CROSSING --samples 0``
-     - 998e962 with uncommitted changes
-     - schematic of predecoder, row_driver, wl_clamp
-     - 106
+     - 37668f6
+     - configured netlists
+     - 88
    * - sequencer_block
      - ``signoff sim corners/crossings.toml sequencer_block --corner CROSSING -j 1 --out build/crossings/sequencer_block/CROSSING --samples 0``
-     - 998e962 with uncommitted changes
+     - 37668f6
      - schematic of sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nor2_1, sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__dfrtn_1 and 3 more
-     - 54
+     - 47
    * - cell_leakage
      - ``signoff sim corners/crossings.toml cell_leakage --corner CROSSING -j 1 --out build/crossings/cell_leakage/CROSSING --samples 0``
-     - 998e962 with uncommitted changes
+     - 37668f6
      - schematic of bitcell
      - 1
 
 Figures
 -------
 
-Every figure comes from the schematic netlists, in the runs listed above, as the bench printed
+Every figure comes from the netlists named under Runs, in the runs listed above, as the bench printed
 it. A range gives the least and the greatest of the mismatch samples. A run that failed, or
 printed no figure, reads failed, and a run not made reads not run.
 
@@ -146,12 +148,12 @@ read_access
      - 0
      - 0
    * - access_ns
-     - 1.282
-     - 1.96
-     - 1.336
-     - 0.9288
-     - 1.973
-     - 0.9939
+     - 1.418
+     - 2.161
+     - 1.506
+     - 1.047
+     - 2.191
+     - 1.107
 
 smoke
 ~~~~~
@@ -195,19 +197,19 @@ decoder_mismatch
      - ``slow_low_parasitics``
      - ``fast_high_parasitics``
    * - margin_ps
-     - 160.3 to 165.1
-     - 229.4 to 237.5
-     - 169 to 173.7
-     - 123 to 125.8
-     - 236.4 to 246.6
-     - 128.8 to 131.7
+     - 183.1 to 185.5
+     - 270.9 to 274.4
+     - 199.8 to 202.9
+     - 141.8 to 143.8
+     - 277.2 to 280.1
+     - 150.4 to 152.9
    * - unselected_wl_mv
-     - 1.34 to 1.376
-     - 1.231 to 1.253
-     - 1.433 to 1.473
-     - 1.512 to 1.598
-     - 0.9627 to 0.9931
-     - 1.871 to 1.904
+     - 2.328 to 2.385
+     - 1.986 to 2.039
+     - 2.377 to 2.417
+     - 2.561 to 2.638
+     - 1.823 to 1.905
+     - 3.003 to 3.061
    * - measure_failures
      - 0
      - 0
@@ -314,82 +316,82 @@ decoder_block
      - ``slow_low_parasitics``
      - ``fast_high_parasitics``
    * - idle_wlen
-     - 0.01409
-     - 0.01357
-     - 0.01566
-     - 0.0158
-     - 0.01007
-     - 0.01859
+     - 0.03767
+     - 0.03769
+     - 0.03761
+     - 0.03744
+     - 0.02674
+     - 0.04514
    * - decode_ns
-     - 0.5304
-     - 0.7879
-     - 0.5836
-     - 0.4086
-     - 0.7799
-     - 0.4435
+     - 0.653
+     - 0.9749
+     - 0.7238
+     - 0.5081
+     - 0.9705
+     - 0.5483
    * - wlen_ns
-     - 0.4213
-     - 0.6183
-     - 0.4608
-     - 0.3262
-     - 0.6153
-     - 0.352
+     - 0.5159
+     - 0.7649
+     - 0.5707
+     - 0.4022
+     - 0.7623
+     - 0.4342
    * - ph_to_wl_ns
-     - 0.3872
-     - 0.5847
-     - 0.4272
-     - 0.2942
-     - 0.5806
-     - 0.3194
+     - 0.493
+     - 0.7502
+     - 0.5501
+     - 0.3803
+     - 0.7459
+     - 0.4107
    * - predecode_ns
-     - 0.111
-     - 0.1736
-     - 0.1276
-     - 0.08489
-     - 0.1659
-     - 0.09461
+     - 0.1643
+     - 0.2533
+     - 0.1868
+     - 0.1267
+     - 0.2459
+     - 0.1394
    * - replica_ns
-     - 0.1672
-     - 0.2419
-     - 0.1769
-     - 0.1269
-     - 0.2503
-     - 0.1333
+     - 0.1943
+     - 0.2884
+     - 0.2128
+     - 0.1503
+     - 0.2945
+     - 0.1599
    * - row_ns
-     - 0.109
-     - 0.1696
-     - 0.1228
-     - 0.08239
-     - 0.1646
-     - 0.09153
+     - 0.1372
+     - 0.21
+     - 0.1531
+     - 0.1059
+     - 0.2082
+     - 0.1141
    * - wlen_margin_ns
-     - 0.1671
-     - 0.2415
-     - 0.1767
-     - 0.1269
-     - 0.2501
-     - 0.1332
+     - 0.1873
+     - 0.2784
+     - 0.2051
+     - 0.1445
+     - 0.2852
+     - 0.1535
    * - glitch_v
-     - 0.001343
-     - 0.001228
-     - 0.001444
-     - 0.001391
-     - 0.000946
-     - 0.001834
+     - 0.002298
+     - 0.001994
+     - 0.002351
+     - 0.002481
+     - 0.001838
+     - 0.003003
    * - glitch_fraction
-     - 0.0006525
-     - 0.0007263
-     - 0.0008579
-     - 0.0006788
-     - 0.0005568
-     - 0.0008974
+     - 0.001129
+     - 0.001194
+     - 0.001412
+     - 0.001223
+     - 0.001099
+     - 0.001482
    * - idle_wlen_v
-     - 0.01409
-     - 0.01357
-     - 0.01566
-     - 0.0158
-     - 0.01007
-     - 0.01859
+     - 0.03767
+     - 0.03769
+     - 0.03761
+     - 0.03744
+     - 0.02674
+     - 0.04514
    * - measure_failures
      - 0
      - 0
@@ -508,20 +510,20 @@ limit that CI applies at its own corners. A stretch row gates nothing.
      - ``fast_high_parasitics``
    * - read_access
      - at most 4 ns
-     - 1.282 met
-     - 1.96 met
-     - 1.336 met
-     - 0.9288 met
-     - 1.973 met
-     - 0.9939 met
+     - 1.418 met
+     - 2.161 met
+     - 1.506 met
+     - 1.047 met
+     - 2.191 met
+     - 1.107 met
    * - read_access_stretch
      - at most 2.5 ns (stretch)
-     - 1.282 met
-     - 1.96 met
-     - 1.336 met
-     - 0.9288 met
-     - 1.973 met
-     - 0.9939 met
+     - 1.418 met
+     - 2.161 met
+     - 1.506 met
+     - 1.047 met
+     - 2.191 met
+     - 1.107 met
    * - function_typical
      - at most 0 bits
      - 0 met
@@ -532,20 +534,20 @@ limit that CI applies at its own corners. A stretch row gates nothing.
      - 0 met
    * - replica_margin
      - at least 10 ps
-     - 160.3 met
-     - 229.4 met
-     - 169 met
-     - 123 met
-     - 236.4 met
-     - 128.8 met
+     - 183.1 met
+     - 270.9 met
+     - 199.8 met
+     - 141.8 met
+     - 277.2 met
+     - 150.4 met
    * - unselected_read_wordline
      - at most 200 mV
-     - 1.376 met
-     - 1.253 met
-     - 1.473 met
-     - 1.598 met
-     - 0.9931 met
-     - 1.904 met
+     - 2.385 met
+     - 2.039 met
+     - 2.417 met
+     - 2.638 met
+     - 1.905 met
+     - 3.061 met
    * - write_margin
      - at least 150 mV
      - 596.6 met

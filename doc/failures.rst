@@ -161,8 +161,9 @@ set the bit-flipping power case at 0.956 mW against the 0.8 mW limit. A replica
 read column, one read stack with its data gate tied on for each wordline, now
 opens the latch once its own sense inverter trips, and the latch closes where it
 did. With the phase clocks also sized to their loads, the same case drew 0.76 mW
-at tt in a ``signoff sim`` run of the power bench at commit 998e962, and read
-access grew from 0.98 to 1.30 ns at tt and from 1.48 to 1.97 ns at slow.
+at tt in a ``signoff sim`` run of the power bench on the schematic, before the read
+decoder was drawn, and read access grew from 0.98 to 1.30 ns at tt and from 1.48 to
+1.97 ns at slow.
 
 Output latch state after a release
 ----------------------------------
@@ -181,3 +182,63 @@ and charge out again, and its residue of about 0.08 uA came out with the wrong
 sign for a current drawn. Each source now adds only the current it delivers, so a
 residue can raise the figure but never lower it. The bench then gave 0.050 uA at
 fast.
+
+Step setting on the repaired netlists
+-------------------------------------
+
+The step study of commit 9bf786a, run on its schematic netlists, put trapezoidal
+integration with a 100 ps step 2.10%, 2.03% and 2.91% slow of the 20 ps reference
+at slow, sf and fs, outside the 2% that we hold the step to. The first study had
+been run before the periphery repairs. Gear integration with the same step read
+1.49% slow at slow and 1.83% at fs in ``signoff sim`` runs of the same netlists.
+The study of commit 302c489, with the extracted read decoder, then put the
+trapezoidal setting 0.93% to 1.97% slow at all five corners and Gear 1.02% to
+1.67%, with Gear taking a quarter more CPU (``doc/step_study.rst``). The benches
+stay with the trapezoidal setting, which meets the bound on the netlists in use and
+keeps CI within its time. Gear with 100 ps is the setting to move to when a
+netlist change takes the trapezoidal one past 2%.
+
+Drawn read decoder too slow
+---------------------------
+
+The first drawing of the read decoder gave 1.10 ns from the read phase to the
+wordline at slow, against the 0.8 ns of read_wordline_delay, where the schematic
+gave 0.58 ns. The drawn wires were six to twelve times the 6 fF estimates, 73 fF on
+WLEN alone. Both groups sat below the rows, every row's inputs reached across the
+whole column bus, and the group strips were long, with fingers held to the row
+pitch. Each of these ``signoff sim`` runs of ``decoder_block`` was made on the
+working layout before commit 302c489.
+
+- Group B moved above the rows, each row's stubs now stop at their own columns, and
+  WLEN took the row track next to the gate contacts. Slow gave 1.03 ns.
+- The sizing script took the extracted wire loads, and the decoder was resized from
+  it. Slow gave 0.91 ns.
+- The group strips took fingers up to 3 um tall, which shortened every group wire,
+  and the replica sense moved next to the gate that it drives. Slow gave 0.79 ns.
+- Group B's unused replica went, the line buffers and drivers went back to their
+  first sizes for active power, the replica sense grew to three times the unit, and
+  the line drivers took two tall fingers. Slow gave 0.746 ns in ``signoff run
+  signoff/read_decoder.toml`` of commit 302c489, and tt and fast 0.517 and 0.411 ns.
+
+Active power with the drawn decoder
+-----------------------------------
+
+Simulated with the extracted decoder, the power bench's worse case, reads of
+all-ones words with writes alternating 0x0000 and 0xFFFF, drew 0.945 mW at tt
+against the 0.8 mW of active_power, where the schematic had drawn 0.761 mW. In
+every read six predecode lines and the replica discharge and precharge, with their
+buffers and drivers, and the drawn wires on those lines, on WLEN, ph and pre_n are
+three to six times the estimates. That run and the next two were ``signoff sim``
+runs of the power bench at tt on the working layout before commit 302c489.
+
+- Group B's replica line and row enable, which switched in every read for nothing,
+  went. 0.902 mW.
+- The line buffers and drivers went back from their logical-effort sizes to their
+  first sizes, 2.08/4.16 and 2.72/5.44 um. 0.872 mW.
+- The line drivers took two fingers instead of four, and the replica sense grew to
+  three times the unit, which kept read_wordline_delay at 0.746 ns at slow. The CI
+  run of commit PENDING_COMMIT gave PENDING_FIGURE mW.
+
+The row stays open in ``signoff/pending``. The dynamic predecoder's six discharging
+lines set most of the decoder's charge, and the next savings lie outside the
+decoder, in the phase clocks and the write port.

@@ -24,8 +24,9 @@ Results
 -------
 
 The figures come from ``make powerup`` (``signoff sim signoff/abalone_file.toml
-powerup_vdd_first powerup_vddao_first --corner slow,fast``) on the schematic
-netlists of commit 998e962, with trapezoidal integration and a 100 ps largest step.
+powerup_vdd_first powerup_vddao_first --corner slow,fast``) on commit 37668f6, with
+the extracted read decoder and the rest of the macro as schematic, and with
+trapezoidal integration and a 100 ps largest step.
 
 .. list-table::
    :header-rows: 1
@@ -40,44 +41,48 @@ netlists of commit 998e962, with trapezoidal integration and a 100 ps largest st
    * - VDD
      - slow
      - 0
-     - 0.133
-     - 0.050
-     - 0.713
-     - 1.620
+     - 0.135
+     - 0.045
+     - 0.646
+     - 1.607
    * - VDD
      - fast
-     - 0
-     - 0.138
+     - 1
+     - 0.204
      - 0.177
-     - 0.609
-     - 1.943
+     - 0.611
+     - 1.905
    * - VDDAO
      - slow
      - 0
-     - 0.065
+     - 0.067
      - 0.021
-     - 0.103
-     - 1.621
+     - 0.086
+     - 1.607
    * - VDDAO
      - fast
      - 0
-     - 0.064
+     - 0.071
      - 0.019
-     - 0.093
-     - 1.943
+     - 0.080
+     - 1.904
 
 Notes
 -----
 
+- With VDD first at fast, all 16 read wordlines reached 0.20 V, 0.204 V at the
+  highest, 19.1 ns into the run, while VDDP passed 0.94 V behind the headers and
+  VDDAO was still at 0 V. That is the one failure. No cell holds data before VDDAO
+  rises, and no cell changed state afterwards, but the run misses the 0.2 V that we
+  hold every wordline to, and it stays listed in ``signoff/pending``. With the
+  decoder's schematic the same run gave 0.138 V. A copy of the bench with probes
+  added showed WLEN at 0.39 V and the row gates' outputs at 0.61 V at that moment,
+  with the read enable at 0.17 V, so the row enable path does not yet hold WLEN low
+  while VDDP is below a volt. Gear integration gave 0.203 V on commit 302c489.
 - With VDD first, the header drivers sit on the unpowered VDDAO, so the headers
   conduct and VDDP follows VDD until VDDAO rises and the reset turns them off.
-  VDDP then leaks down slowly, which leaves 0.6 to 0.7 V on it at RST_N. The
-  wordlines stay low meanwhile, because READY and GUARD read 0 and hold both row
-  enables off.
+  VDDP then leaks down slowly, which leaves 0.6 V on it at RST_N. Once VDDP is up,
+  READY and GUARD read 0 and hold both row enables off.
 - READY reaches 0.18 V during reset at fast with VDD first, as VDDAO ramps under a
   sequencer whose outputs have no defined level yet. It stays under the 0.2 V
   threshold.
-- With Gear integration and a 1 ns step, the VDDAO-first run at slow flipped 13
-  cells as VDDP rose after RST_N. A 100 ps step of either method kept every cell,
-  and the benches now use trapezoidal integration with 100 ps
-  (``doc/step_study.rst``).

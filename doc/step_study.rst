@@ -15,12 +15,14 @@ largest step, by two tests.
 Run
 ---
 
-``make step_study`` (``scripts/step_study.py -j 3``) writes the benches once for
-each setting with ``scripts/make_benches.py --method --max-step`` and runs them
-under ``signoff sim``. The figures below come from that run on the schematic
-netlists of commit 26cca0c, which holds the first-cut periphery with the wordline
-wire in the array and the shorter sequences. CPU is user plus system time of each
-run, with three runs side by side on 8 cores.
+``make step_study`` (``scripts/step_study.py``) writes the benches once for each
+setting with ``scripts/make_benches.py --method --max-step`` and runs them under
+``signoff sim``. The figures below come from ``scripts/step_study.py -j 4`` on
+commit 302c489, whose benches simulate the extracted read decoder and the rest of
+the macro as schematic. That commit's script ran the march at the reference and at
+Gear with 100 ps, the setting that we then meant to choose. CPU is user plus system
+time of each run, with four runs side by side on 8 cores. The whole study took 41
+minutes and 151 core-minutes.
 
 .. list-table::
    :header-rows: 1
@@ -33,142 +35,174 @@ run, with three runs side by side on 8 cores.
      - failures
      - cell failures
      - CPU (s)
-   * - read_access
+   * - march
      - tt
      - trap, 20 ps
-     - 0.9659
+     -
      -
      - 0
      - 0
-     - 344
-   * - read_access
+     - 2124
+   * - march
      - tt
+     - Gear, 100 ps
+     -
+     -
+     - 0
+     - 0
+     - 1050
+   * - powerup_vddao_first
+     - slow
+     - trap, 20 ps
+     -
+     -
+     - 0
+     - 0
+     - 488
+   * - powerup_vddao_first
+     - slow
+     - Gear, 100 ps
+     -
+     -
+     - 0
+     - 0
+     - 202
+   * - powerup_vddao_first
+     - slow
      - trap, 100 ps
-     - 0.9833
-     - +1.80
+     -
+     -
      - 0
      - 0
-     - 130
-   * - read_access
-     - tt
+     - 159
+   * - powerup_vddao_first
+     - slow
      - Gear, 1 ns
-     - 0.9804
-     - +1.51
+     -
+     -
      - 0
      - 0
      - 123
    * - read_access
-     - slow
-     - trap, 20 ps
-     - 1.4572
-     -
-     - 0
-     - 0
-     - 345
-   * - read_access
-     - slow
-     - trap, 100 ps
-     - 1.4765
-     - +1.32
-     - 0
-     - 0
-     - 126
-   * - read_access
-     - slow
-     - Gear, 1 ns
-     - 1.4848
-     - +1.90
-     - 0
-     - 0
-     - 127
-   * - read_access
-     - fast
-     - trap, 20 ps
-     - 0.7403
-     -
-     - 0
-     - 0
-     - 330
-   * - read_access
-     - fast
-     - trap, 100 ps
-     - 0.7523
-     - +1.62
-     - 0
-     - 0
-     - 126
-   * - read_access
-     - fast
-     - Gear, 1 ns
-     - 0.7459
-     - +0.75
-     - 0
-     - 0
-     - 118
-   * - read_access
-     - sf
-     - trap, 20 ps
-     - 1.1995
-     -
-     - 0
-     - 0
-     - 342
-   * - read_access
-     - sf
-     - trap, 100 ps
-     - 1.2081
-     - +0.71
-     - 0
-     - 0
-     - 131
-   * - read_access
-     - sf
-     - Gear, 1 ns
-     - 1.2188
-     - +1.61
-     - 0
-     - 0
-     - 127
-   * - read_access
-     - fs
-     - trap, 20 ps
-     - 1.2399
-     -
-     - 0
-     - 0
-     - 356
-   * - read_access
-     - fs
-     - trap, 100 ps
-     - 1.2599
-     - +1.62
-     - 0
-     - 0
-     - 124
-   * - read_access
-     - fs
-     - Gear, 1 ns
-     - 1.2595
-     - +1.58
-     - 0
-     - 0
-     - 113
-   * - march
      - tt
      - trap, 20 ps
-     -
+     - 1.4364
      -
      - 0
      - 0
-     - 1496
-   * - march
+     - 445
+   * - read_access
      - tt
-     - Gear, 1 ns
-     -
+     - Gear, 100 ps
+     - 1.4544
+     - +1.25
+     - 0
+     - 0
+     - 200
+   * - read_access
+     - tt
+     - trap, 100 ps
+     - 1.4555
+     - +1.33
+     - 0
+     - 0
+     - 163
+   * - read_access
+     - slow
+     - trap, 20 ps
+     - 2.1681
      -
      - 0
      - 0
-     - 618
+     - 466
+   * - read_access
+     - slow
+     - Gear, 100 ps
+     - 2.2042
+     - +1.67
+     - 0
+     - 0
+     - 213
+   * - read_access
+     - slow
+     - trap, 100 ps
+     - 2.1909
+     - +1.05
+     - 0
+     - 0
+     - 165
+   * - read_access
+     - fast
+     - trap, 20 ps
+     - 1.0970
+     -
+     - 0
+     - 0
+     - 465
+   * - read_access
+     - fast
+     - Gear, 100 ps
+     - 1.1082
+     - +1.02
+     - 0
+     - 0
+     - 217
+   * - read_access
+     - fast
+     - trap, 100 ps
+     - 1.1072
+     - +0.93
+     - 0
+     - 0
+     - 173
+   * - read_access
+     - sf
+     - trap, 20 ps
+     - 1.8092
+     -
+     - 0
+     - 0
+     - 448
+   * - read_access
+     - sf
+     - Gear, 100 ps
+     - 1.8298
+     - +1.14
+     - 0
+     - 0
+     - 189
+   * - read_access
+     - sf
+     - trap, 100 ps
+     - 1.8353
+     - +1.44
+     - 0
+     - 0
+     - 161
+   * - read_access
+     - fs
+     - trap, 20 ps
+     - 1.8140
+     -
+     - 0
+     - 0
+     - 431
+   * - read_access
+     - fs
+     - Gear, 100 ps
+     - 1.8407
+     - +1.47
+     - 0
+     - 0
+     - 183
+   * - read_access
+     - fs
+     - trap, 100 ps
+     - 1.8497
+     - +1.97
+     - 0
+     - 0
+     - 141
    * - smoke
      - tt
      - trap, 20 ps
@@ -176,85 +210,56 @@ run, with three runs side by side on 8 cores.
      -
      - 0
      - 0
-     - 307
+     - 353
+   * - smoke
+     - tt
+     - Gear, 100 ps
+     -
+     -
+     - 0
+     - 0
+     - 151
+   * - smoke
+     - tt
+     - trap, 100 ps
+     -
+     -
+     - 0
+     - 0
+     - 129
+   * - smoke
+     - tt
+     - Gear, 1 ns
+     -
+     -
+     - 0
+     - 0
+     - 120
    * - smoke
      - tt
      - trap, 1 ns
      -
      -
-     - 53
-     - 53
-     - 88
-   * - smoke
-     - tt
-     - trap, 100 ps
-     -
-     -
      - 0
      - 0
-     - 118
-   * - smoke
-     - tt
-     - Gear, 1 ns
-     -
-     -
-     - 0
-     - 0
-     - 110
-
-Power-up case
--------------
-
-After the periphery repairs, ``make powerup`` at Gear and 1 ns found 13 cells of
-rows 0, 1 and 3 flipping in one step, 3 ns after RST_N rose, in the run with VDDAO
-first at slow. No wordline passed 0.07 V, and the 20 ps reference kept every cell,
-so the flips were the integration's. We ran that bench at the other settings, each
-as ``signoff sim`` of the deck that ``make_benches.py --method --max-step``
-writes, on the netlists of commit 998e962.
-
-.. list-table::
-   :header-rows: 1
-
-   * - bench
-     - corner
-     - setting
-     - cell failures
-     - highest wordline (V)
-   * - powerup_vddao_first
-     - slow
-     - trap, 20 ps
-     - 0
-     - 0.066
-   * - powerup_vddao_first
-     - slow
-     - trap, 100 ps
-     - 0
-     - 0.065
-   * - powerup_vddao_first
-     - slow
-     - Gear, 100 ps
-     - 0
-     - 0.065
-   * - powerup_vddao_first
-     - slow
-     - Gear, 1 ns
-     - 13
-     - 0.064
+     - 95
 
 Findings
 --------
 
-- Trapezoidal integration with a 1 ns largest step, the first cut's setting, left
-  53 cells of the smoke bench in a state that nothing had written. The script
-  listed that run as failed because signoff exits non-zero on the missed row, and
-  the counts above are read from its log.
-- Trapezoidal integration with a 100 ps step and Gear with a 1 ns step both kept
-  every cell and every read of the first study, at about 40% of the reference's
-  CPU. Gear with 1 ns then flipped cells in the power-up case, where a 100 ps step
-  of either method kept them.
-- Trapezoidal integration with 100 ps reads 0.71 to 1.80% slow at the five corners,
-  inside the 2% bound and on the slow side. We take it for every whole-circuit
-  bench, since it is the setting that passed every case above.
+- Trapezoidal integration with 100 ps reads 0.93% to 1.97% slow of the reference at
+  the five corners, inside the 2% bound and on the slow side, and keeps every cell of
+  the smoke and power-up runs. We take it for every whole-circuit bench. The CI run
+  holds the march at this setting with its cell check at all five corners.
+- Gear integration with 100 ps reads 1.02% to 1.67% slow, closer at slow and fs, for
+  about a quarter more CPU. It is the setting to move to when a netlist change takes
+  the trapezoidal one past 2%, as the schematic netlists of commit 9bf786a did at fs
+  (``doc/failures.rst``).
+- A 1 ns step kept every cell here with either method. An earlier run of the
+  power-up case, on the periphery before its last repairs, flipped 13 cells with
+  Gear and 1 ns while the 20 ps reference kept them, and the first cut's smoke run
+  with trapezoidal integration and 1 ns left 53 cells in a state that nothing had
+  written. A 1 ns step is therefore not used.
 
 The wake-up, power and powerdown benches were not part of this study. They use
 the same setting, and their cell checks hold them to the same test in every run.

@@ -8,9 +8,11 @@ VDD. A small sequencer in SystemVerilog, synthesised to the kit's standard cells
 VDDAO, stages the headers and holds every wordline clamped until the periphery has
 settled.
 
-Everything here is schematic. The circuits are hand-written SPICE on sky130A
-`nfet_01v8` and `pfet_01v8`, with junction areas on every device and estimated wire
-loads. Nothing is drawn or extracted yet. The output latches open from a replica
+The circuits are hand-written SPICE on sky130A `nfet_01v8` and `pfet_01v8`, with
+junction areas on every device. The read decoder is drawn with a gdstk script
+(`layout/rdecoder.py`), checked in Magic, KLayout and netgen, and every bench
+simulates its extracted netlist. The rest of the macro is schematic, with estimated
+wire loads. The output latches open from a replica
 read column, so RD changes only when the read data does, and every input pin lands
 on the gate of a VDDP inverter, so a pin held high cannot feed a collapsed
 periphery.
@@ -100,13 +102,18 @@ pin pattern gave 0.036 uA in all. The cell margin runs gave write margins from
 These run outside CI, and their notes name their runs.
 
 - `make step_study` compares transient settings against a 20 ps largest step
-  (`doc/step_study.rst`). Trapezoidal integration with 100 ps reads 0.7 to 1.8%
-  slow at the five corners and keeps every cell.
+  (`doc/step_study.rst`). On commit 302c489, trapezoidal integration with 100 ps
+  read 0.93 to 1.97% slow at the five corners and kept every cell.
 - `make crossings` runs each block's shortest bench at six crossings of the supply,
-  temperature and parasitic ranges (`doc/corners.rst`). All 42 runs met their rows.
+  temperature and parasitic ranges (`doc/corners.rst`). On commit 37668f6 all 42
+  runs met their rows.
 - `make powerup` ramps the rails in either order at slow and fast
-  (`doc/powerup.rst`). No wordline passed 0.14 V, no cell changed state, and READY
-  rose with VDDP above 95% of VDD in all four runs.
+  (`doc/powerup.rst`). On commit 37668f6 no cell changed state and READY rose with
+  VDDP above 95% of VDD in all four runs, but with VDD first at fast the read
+  wordlines reached 0.204 V while VDDAO was still at 0 V, over the 0.2 V that the
+  run allows. That miss is listed in `signoff/pending`.
+- `make layout_plot` draws `doc/rdecoder_layout.png` from the GDS
+  (`doc/layout.rst`).
 
 ### Run time
 
@@ -155,35 +162,39 @@ n+2, so a write or read sampled together with PD still completes.
 ## Set-up and main job
 
 The project needs `signoff`, the sign-off command of this workplace, on the PATH,
-with ngspice 45, Yosys with the sky130 standard cells, make and Python 3 with pip.
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. The two
-commands below do all other set-up on a fresh machine.
+with ngspice 45, Magic, netgen, KLayout, Yosys with the sky130 standard cells, make
+and Python 3 with pip. Only a last line of `SIGNOFF PASS` from `signoff run` is
+signed off. The two commands below do all other set-up on a fresh machine.
 
 ```
 make smoke    # builds the sequencer, writes four words and reads them back at typical
 make test     # installs the Python packages and runs the script tests
 ```
 
-`make powerup`, `make crossings` and `make step_study` make the recorded runs. Each
+`make layout` draws the read decoder into `build/gds/rdecoder.gds`, and every
+simulation target draws it first. `make powerup`, `make crossings` and
+`make step_study` make the recorded runs. Each
 whole-circuit run holds about 3 GB, so give `make crossings` a `JOBS=N` to suit the
 machine.
 
 `make smoke` prints the row `function_typical` with the count of wrong bits.
-`.ci/run` is what CI runs. It builds from source, runs `make test`, then
-`signoff run signoff/abalone_file.toml` whole, and prints `signoff/pending`.
+`.ci/run` is what CI runs. It builds from source, draws the read decoder, runs
+`make test`, then `signoff run` whole on `signoff/abalone_file.toml` and on
+`signoff/read_decoder.toml`, and prints `signoff/pending`.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `cells/` | one leaf block a file, the array, both decoders and the top level |
+| `layout/` | the gdstk script that draws the read decoder |
 | `rtl/`, `synth/` | the sequencer and its Yosys script |
 | `benches/` | ngspice decks, one a figure family |
-| `scripts/` | netlist and bench generators, the logical-effort fit, the sequencer netlist converter, the step study and the crossings runner |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `scripts/` | netlist and bench generators, the logical-effort fit, the sequencer netlist converter, the step study, the crossings runner and the layout plot |
+| `signoff/` | the two configurations, the locked limits and the pending list |
 | `corners/` | the crossings configuration, which adds six corners to the main one |
 | `tests/` | script tests, their cases, and the planted faults |
-| `doc/` | design review, design failures, decoder sizes, the step study, the crossings and the power-up runs |
+| `doc/` | design review, design failures, decoder sizes, the decoder layout, the step study, the crossings and the power-up runs |
 
 `cells/array.sp`, `cells/abalone_file.sp` and the whole-circuit benches are
 generated by `scripts/make_netlists.py` and `scripts/make_benches.py`, and
