@@ -237,7 +237,7 @@ runs of the power bench at tt on the working layout before commit 302c489.
   first sizes, 2.08/4.16 and 2.72/5.44 um. 0.872 mW.
 - The line drivers took two fingers instead of four, and the replica sense grew to
   three times the unit, which kept read_wordline_delay at 0.746 ns at slow. The CI
-  run of commit PENDING_COMMIT gave PENDING_FIGURE mW.
+  run of commit b3a5372 gave 0.863 mW.
 
 The row stays open in ``signoff/pending``. The dynamic predecoder's six discharging
 lines set most of the decoder's charge, and the next savings lie outside the

@@ -38,63 +38,76 @@ periphery.
 
 ## Results
 
-Every figure below comes from the schematic netlists. Nothing is drawn or
-extracted, and the model is not built. The **CI run** made them: `.ci/run` on a
-clean clone of commit dfac7b3 with an empty HOME, on 8 cores, whose whole
-`signoff run signoff/abalone_file.toml` ended in `SIGNOFF OPEN`. Every
-whole-circuit bench runs with trapezoidal integration and a 100 ps largest step,
-and checks all 256 cells' final states against the contents that its sequence
+The whole-circuit figures below simulate the read decoder's extracted netlist, with
+the capacitance of its drawn wires, and the rest of the macro as schematic with
+estimated wire loads. signoff's own table calls these rows "met on the schematic",
+since most of the macro is, but each run's `cells.spice` holds `rdecoder` as Magic
+extracted it. The cell rows use the bitcell's schematic, and the sequencer row the
+kit's cell SPICE. The model is not built.
+
+The **CI run** made them: `.ci/run` on a clean clone of commit b3a5372 with an empty
+HOME, on 8 cores. Its `signoff run signoff/abalone_file.toml` ended in
+`SIGNOFF OPEN` and its `signoff run signoff/read_decoder.toml` in `SIGNOFF PASS`.
+Every whole-circuit bench runs with trapezoidal integration and a 100 ps largest
+step, and checks all 256 cells' final states against the contents that its sequence
 implies. All 19 whole-circuit runs ended with no cell in a wrong state.
 
 ### Rows of the specification
 
-| row | corners | worst figure | limit | run |
-|---|---|---|---|---|
-| function_typical | tt | 0 wrong bits | 0 | CI run |
-| read_access | tt, slow, fast, sf, fs | 1.973 ns at slow | at most 4.0 ns | CI run |
-| march | tt, slow, fast, sf, fs | 0 wrong bits | 0 | CI run |
-| wake_up | tt, slow, fast, sf, fs | 21.50 ns at slow | at most 30 ns | CI run |
-| powerdown_current | fast | 0.048 uA | at most 1.5 uA | CI run |
-| write_margin | slow, 100 samples | 388.6 mV | at least 150 mV | CI run |
-| hold_margin | fast at 1.62 V, 100 samples | 567.9 mV | at least 350 mV | CI run |
-| active_power | tt | 0.761 mW | at most 0.8 mW | CI run |
-| read_access_stretch | tt | 1.303 ns | at most 2.5 ns | CI run |
-| march_150 | tt | 0 wrong bits | 0 | CI run |
-| sequencer_sequence | tt, slow, fast | 0 wrong levels | 0 | CI run |
-| cell_leakage | fast | 0.104 nA | at most 3.1 nA | CI run |
-| replica_margin | tt, 30 samples | 163.3 ps | at least 10 ps | CI run |
-| unselected_read_wordline | tt, 30 samples | 1.38 mV | at most 200 mV | CI run |
+| row | corners | worst figure | limit | netlist | status |
+|---|---|---|---|---|---|
+| function_typical | tt | 0 wrong bits | 0 | extracted decoder | met |
+| read_access | tt, slow, fast, sf, fs | 2.191 ns at slow | at most 4.0 ns | extracted decoder | met |
+| march | tt, slow, fast, sf, fs | 0 wrong bits | 0 | extracted decoder | met |
+| wake_up | tt, slow, fast, sf, fs | 21.72 ns at slow | at most 30 ns | extracted decoder | met |
+| powerdown_current | fast | 0.047 uA | at most 1.5 uA | extracted decoder | met |
+| write_margin | slow, 100 samples | 388.6 mV | at least 150 mV | schematic cell | met |
+| hold_margin | fast at 1.62 V, 100 samples | 568.0 mV | at least 350 mV | schematic cell | met |
+| active_power | tt | 0.863 mW | at most 0.8 mW | extracted decoder | missed, listed |
+| read_access_stretch | tt | 1.456 ns | at most 2.5 ns | extracted decoder | met |
+| march_150 | tt | 0 wrong bits | 0 | extracted decoder | met |
+| read_wordline_delay | tt, slow, fast | 0.746 ns at slow | at most 0.8 ns | extracted decoder | met |
+| sequencer_sequence | tt, slow, fast | 0 wrong levels | 0 | kit cells | met |
+| cell_leakage | fast | 0.104 nA | at most 3.1 nA | schematic cell | met |
+| replica_margin | tt, 30 samples | 187.7 ps | at least 10 ps | extracted decoder | met |
+| unselected_read_wordline | tt, 30 samples | 2.34 mV | at most 200 mV | extracted decoder | met |
+
+read_wordline_delay belongs to `signoff/read_decoder.toml`, which also found no DRC
+error in Magic or KLayout and an LVS match in netgen, and gave 0.517 ns at tt and
+0.411 ns at fast (`doc/layout.rst`). The planted faults `bitcell_short_pullup` and
+`row_stack_narrow` are caught by the cell_leakage row and by LVS.
+
+Active power is over its limit. The drawn decoder's lines, WLEN, ph and pre_n carry
+three to six times the estimated wire, and six predecode lines discharge in every
+read. Random reads and writes drew 0.804 mW and reads of all-ones words with writes
+alternating 0x0000 and 0xFFFF 0.863 mW, against 0.761 mW for the worse case on the
+schematic. The three attempts are in `doc/failures.rst`, and the row stands in
+`signoff/pending`.
 
 The rows model_agreement, logic_bench, logic_reset, flow_violations,
 flow_slack_slow and flow_slack_fast have no bench yet, and the stretch row
 sequencer_leakage is not measured. They stand in `signoff/pending` with the other
-parts not built. The planted fault `bitcell_short_pullup` is caught by the
-cell_leakage row in the CI run.
-
-Active power is the worse of two cases of 20 cycles each. Random reads and writes
-drew 0.699 mW, and reads of all-ones words with writes alternating 0x0000 and
-0xFFFF drew 0.761 mW, which leaves 39 uW under the limit. The phase clocks and the
-read decoder draw about 100 uA each of the 420 uA in that case.
+parts not built.
 
 ### Figures at each corner
 
 | corner | read access (ns) | wake-up (ns) | VDDP at release (mV) | VDDP lowest while asleep (mV) | GUARD after its edge (ns) | RD highest from release to first read (mV) |
 |---|---|---|---|---|---|---|
-| tt | 1.303 | 20.87 | -10.7 | -18.3 | 0.84 | 2.8 |
-| slow | 1.973 | 21.50 | -8.3 | -15.1 | 1.38 | 3.8 |
-| fast | 0.994 | 20.60 | -12.9 | -20.9 | 0.65 | 3.5 |
-| sf | 1.634 | 21.17 | -8.0 | -15.0 | 1.24 | 3.5 |
-| fs | 1.675 | 21.21 | -10.1 | -16.5 | 1.01 | 3.4 |
+| tt | 1.456 | 21.03 | -9.2 | -15.5 | 0.84 | 3.5 |
+| slow | 2.191 | 21.72 | -7.1 | -12.9 | 1.39 | 3.2 |
+| fast | 1.107 | 20.70 | -11.1 | -17.7 | 0.65 | 3.3 |
+| sf | 1.835 | 21.38 | -7.0 | -12.8 | 1.23 | 2.8 |
+| fs | 1.850 | 21.41 | -8.5 | -13.9 | 1.01 | 4.2 |
 
-All from the CI run. RD stays below 4 mV from GUARD's fall to the release and from
-the release to the first read at every corner. VDDP sits up to 21 mV below VSS
+All from the CI run. RD stays below 5 mV from GUARD's fall to the release and from
+the release to the first read at every corner. VDDP sits up to 18 mV below VSS
 while the headers are off and the bleeder is on. We have not traced the cause, and
 at that level no junction of the periphery conducts noticeably.
 
 In the powerdown run at fast, with every address and data pin held high, VDD drew
-0.010 uA, VDDAO 0.032 uA and the pins about 0.006 uA, with VDDP at 0.19 V. A mixed
-pin pattern gave 0.036 uA in all. The cell margin runs gave write margins from
-388.6 to 625.0 mV at slow and hold margins from 567.9 to 634.9 mV at fast and
+0.009 uA, VDDAO 0.032 uA and the pins about 0.006 uA, with VDDP at 0.16 V. A mixed
+pin pattern gave 0.035 uA in all. The cell margin runs gave write margins from
+388.6 to 625.0 mV at slow and hold margins from 568.0 to 634.9 mV at fast and
 1.62 V.
 
 ### Recorded runs
@@ -117,28 +130,29 @@ These run outside CI, and their notes name their runs.
 
 ### Run time
 
-The CI run took 29.0 minutes on 8 cores and 141 core-minutes (8,342 s user and
-113 s system time of `/usr/bin/time`). It ran six ngspice runs at once, picked
-from the 23.5 GB of memory available, and one whole-circuit run peaked at 2.98 GB.
-At 141 core-minutes, two cores would need a little over 70 minutes, inside CI's
-two hours. We have not run it on two cores. A second clean run, of commit 7e9ae1d, gave the same
-figures to every printed digit in 28.1 minutes and 137 core-minutes, with the same
-peak of 2.98 GB.
+The CI run took 31.5 minutes on 8 cores and 153 core-minutes (9,033 s user and
+127 s system time of `/usr/bin/time`). It ran six ngspice runs at once, picked from
+the 23.5 GB of memory available, and one whole-circuit run peaked at 3.02 GB. The
+whole-circuit configuration took 29.6 minutes of it and the read decoder's 1.9
+minutes after it. That is over the 30 minutes that CI aims at, so `ci_time` stands
+in `signoff/pending` again. At 153 core-minutes two cores would need about 77
+minutes, inside CI's two hours. We have not run it on two cores.
 
 | bench | simulated time (ns) | wall time of one run in the CI run (s) | corners in CI |
 |---|---|---|---|
-| march | 765 | 768 to 846 | tt, slow, fast, sf, fs |
-| march150 | 512 | 680 | tt |
-| power | 545 | 575 | tt |
-| wakeup | 225 | 212 to 253 | tt, slow, fast, sf, fs |
-| powerdown | 305 | 194 | fast |
-| read_access | 165 | 168 to 185 | tt, slow, fast, sf, fs |
-| smoke | 145 | 162 | tt |
-| sequencer_block | 415, sequencer alone | 48 to 54 | tt, slow, fast |
+| march | 765 | 836 to 934 | tt, slow, fast, sf, fs |
+| march150 | 512 | 624 | tt |
+| power | 545 | 526 | tt |
+| wakeup | 225 | 229 to 247 | tt, slow, fast, sf, fs |
+| read_access | 165 | 186 to 209 | tt, slow, fast, sf, fs |
+| powerdown | 305 | 179 | fast |
+| smoke | 145 | 148 | tt |
+| sequencer_block | 415, sequencer alone | 45 to 46 | tt, slow, fast |
 
 `signoff run` starts the benches in the order of the specification's rows, so the
-stretch row's march150 and the power bench start last, about 17 minutes in, and
-set the end of the run.
+stretch row's march150 and the power bench start last, 19 minutes in, and set the
+end of the whole-circuit run. The read decoder's configuration would fit on the two
+cores left free beside it.
 
 ## Ports
 
