@@ -335,6 +335,11 @@ def draw():
                for k, (strip, which) in enumerate(order_b)]
     height = placed[-1][3] + GROUP_HEIGHT
     reach = {}
+
+    def meet(name, y):
+        low, high = reach.get(name, (y, y))
+        reach[name] = (min(low, y), max(high, y))
+
     for strip, group, which, y0 in placed:
         top.add(gdstk.Reference(strip.cell, (group_x, y0)))
         for net in ("vss", "vddp"):
@@ -342,25 +347,22 @@ def draw():
             box(top, MET1, x_input[net] - 0.16, y - RAIL / 2, group_x + 0.5, y + RAIL / 2)
             via(top, x_input[net], y)
             via(top, x_strap[net], y)
+            meet(net, y)
         for net, target in links(strip, group, which).items():
             y = y0 + strip.tracks[net]
             x = x_input.get(target, x_column.get(target))
             if x < group_x:
                 box(top, MET1, x - 0.16, y - TRACK_WIDTH / 2, group_x + 0.5, y + TRACK_WIDTH / 2)
             via(top, x, y)
-            if target in x_column:
-                low, high = reach.get(target, (y, y))
-                reach[target] = (min(low, y), max(high, y))
+            meet(target, y)
 
     # input lines from their labels to their last via
     for name, x in x_input.items():
-        high = max(y for y in column_vias(top, x))
-        box(top, MET2, x - LINE_WIDTH / 2, 0, x + LINE_WIDTH / 2, high + 0.16)
+        box(top, MET2, x - LINE_WIDTH / 2, 0, x + LINE_WIDTH / 2, reach.pop(name)[1] + 0.16)
         label(top, name, x, 0.3, MET2_LABEL)
 
     # rows, mirrored in pairs so that neighbours share a rail
     # Each row's inputs reach left only as far as their own columns.
-    device_x = row_x + row.pieces[0][2]
     clamp_x = row_x + row.gates["clamp"][0]
     for k in range(16):
         y0 = rows_y + ROW_HEIGHT * k
@@ -378,8 +380,7 @@ def draw():
             start = row_x + row.spans[net][0]
             box(top, MET1, x - 0.16, y - TRACK_WIDTH / 2, start, y + TRACK_WIDTH / 2)
             via(top, x, y)
-            low, high = reach.get(column, (y, y))
-            reach[column] = (min(low, y), max(high, y))
+            meet(column, y)
         via(top, clamp_x, at(ROW_TRACKS["clamp"]))
         label(top, f"wl{k}", row_x + row.width - 0.2, at(ROW_TRACKS["wl"]), MET1_LABEL)
     for k in range(17):
@@ -396,14 +397,6 @@ def draw():
     box(top, MET2, clamp_x - LINE_WIDTH / 2, 0, clamp_x + LINE_WIDTH / 2, rows_top)
     label(top, "clamp", clamp_x, 0.3, MET2_LABEL)
     return library
-
-
-def column_vias(cell, x):
-    for polygon in cell.polygons:
-        if (polygon.layer, polygon.datatype) == VIA:
-            (x0, y0), (x1, y1) = polygon.bounding_box()
-            if abs((x0 + x1) / 2 - x) < 1e-3:
-                yield (y0 + y1) / 2
 
 
 def label(cell, text, x, y, layer):
