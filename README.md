@@ -134,7 +134,7 @@ The CI run took 31.5 minutes on 8 cores and 153 core-minutes (9,033 s user and
 127 s system time of `/usr/bin/time`). It ran six ngspice runs at once, picked from
 the 23.5 GB of memory available, and one whole-circuit run peaked at 3.02 GB. The
 whole-circuit configuration took 29.6 minutes of it and the read decoder's 1.9
-minutes after it. A second clean run, of commit 684ff9e, whose only change is a
+minutes after it. A second clean run, of commit 684ff9e, which adds notes and a
 layout script clean-up that draws the same shapes, gave the same figures to every
 printed digit in 30.5 minutes and 141 core-minutes (8,357 s user and 111 s system),
 with the same peak of 3.02 GB. Both runs are over the 30 minutes that CI aims at,
