@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/abalone_file.toml
 CORNER ?= tt
 
-.PHONY: all setup sequencer layout layout_plot netlists generated sizes test smoke sim signoff powerup step_study crossings clean
+.PHONY: all setup sequencer flow layout layout_plot netlists generated sizes test smoke sim signoff powerup step_study crossings clean
 
 all: sequencer layout
 
@@ -17,6 +17,10 @@ build/sequencer/sequencer.spice: rtl/sequencer.sv synth/sequencer.tcl scripts/ne
 	$(PYTHON) scripts/netlist_to_spice.py build/sequencer/sequencer.json build/sequencer/sequencer.spice
 
 sequencer: build/sequencer/sequencer.spice
+
+# SEQUENCER FLOW
+flow: sequencer
+	bash flow/sequencer.sh
 
 # READ DECODER LAYOUT
 build/gds/rdecoder.gds: layout/rdecoder.py

@@ -265,11 +265,12 @@ def void_on_failures(figure):
             "end"]
 
 
-def control(bench, body, states=None):
+def control(bench, body, states=None, contents=None):
     # Start from the .ic states with uic. The whole circuit's operating point needs gmin
     # stepping and about 100 s, and the reset that opens every bench brings the periphery up
     # from 0 V as at power-on.
-    contents = initial_contents() if states is None else [0] * WORDS
+    if contents is None:
+        contents = initial_contents() if states is None else [0] * WORDS
     checks, final = expected(bench, contents)
     lines = [".control", "set num_threads=1",
              f"tran 100p {bench.stop_ns:.3f}n 0 {MAX_STEP} uic",
@@ -621,6 +622,186 @@ def powerup(first):
     return deck(lines + control(bench, body, states=states))
 
 
+def model_contents():
+    """The cells' contents with word 0 all ones and word 15 all zeros."""
+    contents = initial_contents()
+    contents[0], contents[15] = ALL_ONES, 0x0000
+    return contents
+
+
+def model_reference():
+    """The transistor read that the model is held to: a 1 after 0 at word 0, a 0 after 1 at word 15.
+
+    RD reads 0 from the release, so the first read raises every bit.
+    """
+    bench = Bench("abalone_file model reference, reads of 1 after 0 and 0 after 1")
+    power_up(bench)
+    timed = {"one": (bench.read(0), "rise"), "zero": (bench.read(15), "fall")}
+    bench.add(1)
+    body = []
+    for name, (k, direction) in timed.items():
+        edge = bench.edge(k)
+        body += [f"let {name} = 0",
+                 f"foreach bit {BIT_INDICES}",
+                 "  let delay = -1",
+                 f"  meas tran delay trig v(clk) val=half td={edge - 1.0:.3f}n rise=1 "
+                 f"targ v(rd$bit) val=half td={edge:.3f}n {direction}=1",
+                 "  let failures = failures + (delay lt 0)",
+                 f"  let {name} = max({name}, delay)",
+                 "end"]
+    body += [*void_on_failures("access_ns"),
+             "let access_one_ns = one*1e9",
+             "let access_zero_ns = zero*1e9",
+             "let access_ns = max(one, zero)*1e9",
+             'echo "failures = $&failures"',
+             'echo "access_one_ns = $&access_one_ns"',
+             'echo "access_zero_ns = $&access_zero_ns"',
+             'echo "access_ns = $&access_ns"']
+    contents = model_contents()
+    start = [".ic v(vddp)=0"] + cell_states(contents)
+    return deck(frame(bench, start=start) + control(bench, body, contents=contents))
+
+
+# MODEL BLOCK DECK
+# The periphery as in the top level, with VDDP from the bench supply in place of the headers and
+# the sequencer's outputs from sources, and of the array only rows 0 and 15 and column 0. The
+# other cells' bitline junctions are a capacitor on each bitline.
+BLOCK_ROWS = (0, 15)
+MISSING_CELL_CAP_FF = 14 * 0.3
+CONTROL_WIRE_FF = {"ck": 10, "ckb": 10, "ckd": 15, "ckdb": 15, "rph": 10, "wph": 10, "rpre_n": 15,
+                   "wpre_n": 10, "wde": 30, "sle": 15, "sleb": 15, "guard": 20, "clamp": 30, "rdone": 15}
+
+
+def model_blocks():
+    """Stage crossings of a read of 1 after 0 and of 0 after 1, and the VDDP charge of each cycle kind.
+
+    The first write sets every write bitline pair to 0, so the timed write flips all 16.
+    """
+    bench = Bench("abalone_file model blocks, read path stages and cycle charge")
+    bench.add(1)
+    bench.write(0, 0x0000)
+    idle = bench.add(1)
+    write = bench.write(0, ALL_ONES)
+    reads = {"one": (bench.read(0), 0, "rise"), "zero": (bench.read(15), 15, "fall")}
+    bench.add(1)
+    literal = lambda word, i: f"pa{(word >> 0) & 3}" if i == "a" else f"pb{(word >> 2) & 3}"
+    bits = range(BITS)
+    lines = [bench.title, GENERATED, ".include cells/wdecoder.sp", "",
+             "* SUPPLIES", "vvddp vddp 0 {vdd}", "vvddao vddao 0 {vddao}", ""]
+    lines += ["* CLOCK"] + clock_source(bench) + [""]
+    lines += ["* PINS"] + [line for line in pin_sources(bench)
+                           if not line.split()[0] in ("vpd", "rpd", "vrst_n", "rrst_n")] + [""]
+    guard_rise = bench.edge(1) - 2.0
+    lines += ["* SEQUENCER OUTPUTS",
+              "vready ready_source 0 {vddao}",
+              f"vguard guard_source 0 pwl(0 0 {guard_rise:.3f}n 0 {guard_rise + 0.1:.3f}n {{vddao}})",
+              "vclamp clamp_source 0 0",
+              f"rready ready_source ready {SOURCE_OHMS}",
+              f"rguard guard_source guard {SOURCE_OHMS}",
+              f"rclamp clamp_source clamp {SOURCE_OHMS}", ""]
+    rd = " ".join(f"rd{b}" for b in bits)
+    wwl = " ".join(f"wwl{r}" for r in range(WORDS))
+    rwl = " ".join(f"rwl{r}" for r in range(WORDS))
+    lines += ["* CLOCKS AND PHASES",
+              "xphase clk req weq guard rdone ck ckb ckd ckdb rph rpre_n wph wpre_n ren wen wde sle sleb vddp 0 phase_gen",
+              "xqualify_we we ready we_q vddp 0 qualify_gate",
+              "xqualify_re re ready re_q vddp 0 qualify_gate", "",
+              "* WRITE PORT FLOPS",
+              "xflop_we we_q ck ckb weq weq_b vddp 0 input_flop"]
+    lines += [f"xflop_wa{i} wa{i} ck ckb wa{i}_t wa{i}_c vddp 0 input_flop" for i in range(4)]
+    lines += [f"xflop_wd{b} wd{b} ckd ckdb d{b} db{b} vddp 0 input_flop" for b in bits]
+    lines += ["", "* READ PORT LATCHES", "xlatch_re re_q ckb ck req req_b vddp 0 input_latch"]
+    lines += [f"xlatch_ra{i} ra{i} ckb ck ra{i}_t ra{i}_c vddp 0 input_latch" for i in range(4)]
+    literals = lambda port: " ".join(f"{port}{i}_t {port}{i}_c" for i in range(4))
+    lines += ["", "* DECODERS",
+              f"xwdecoder {literals('wa')} wph wpre_n wen clamp {wwl} vddp 0 wdecoder",
+              f"xrdecoder {literals('ra')} rph rpre_n ren clamp {rwl} vddp 0 rdecoder", "",
+              "* ARRAY SLICE"]
+    for row in range(WORDS):
+        for bit in bits:
+            if row in BLOCK_ROWS or bit == 0:
+                lines.append(f"xcell_{row}_{bit} wwl{row} wbl{bit} wblb{bit} rwl{row} rbl{bit} vddao 0 bitcell")
+    lines += ["", "* BITLINE WIRE AND MISSING CELLS"]
+    for bit in bits:
+        extra = 0.0 if bit == 0 else MISSING_CELL_CAP_FF
+        for line in ("wbl", "wblb", "rbl"):
+            lines.append(f"cw_{line}{bit} {line}{bit} 0 {5.0 + extra:.1f}f")
+    lines += ["", "* WORDLINE WIRE"]
+    for row in range(WORDS):
+        lines += [f"cw_wwl{row} wwl{row} 0 8.0f", f"cw_rwl{row} rwl{row} 0 8.0f"]
+    lines += ["", "* COLUMNS", f"xreplica {rwl} rpre_n rdone vddp 0 replica_column"]
+    for b in bits:
+        lines += [f"xwrite{b} d{b} db{b} wde wbl{b} wblb{b} vddp 0 write_driver",
+                  f"xsense{b} rbl{b} rpre_n sle sleb guard rd{b} vddp 0 precharge_sense",
+                  f"xrd_clamp{b} rd{b} clamp 0 wl_clamp",
+                  f"cload_rd{b} rd{b} 0 {RD_LOAD}"]
+    lines += ["", "* CONTROL WIRE"]
+    lines += [f"cw_{net} {net} 0 {ff:.1f}f" for net, ff in CONTROL_WIRE_FF.items()]
+    lines += ["", "* START"]
+    column = initial_contents()
+    for row in range(WORDS):
+        for bit in bits:
+            if row in BLOCK_ROWS or bit == 0:
+                one = row not in BLOCK_ROWS and (column[row] >> bit) & 1
+                q, qb = ("{vddao}", "0") if one else ("0", "{vddao}")
+                lines.append(f".ic v(xcell_{row}_{bit}.q)={q} v(xcell_{row}_{bit}.qb)={qb}")
+    nets = ["vddp", "clk", "rph", "sle", "xrdecoder.wlen", "rwl0", "rwl15"]
+    nets += [f"xrdecoder.p{group}{i}" for group in "ab" for i in range(4)]
+    nets += [f"rd{b}" for b in bits]
+    lines += ["", ".save " + " ".join(f"v({n})" for n in nets) + " i(vvddp)",
+              f".options method={METHOD}",
+              ".control", "set num_threads=1",
+              f"tran 10p {bench.stop_ns:.3f}n 0 {MAX_STEP} uic",
+              "let half = v(vddp)[0]/2",
+              "let failures = 0"]
+    for name, (k, word, direction) in reads.items():
+        edge = bench.edge(k)
+        unselected = [f"p{g}{i}" for g, code in (("a", word & 3), ("b", word >> 2)) for i in range(4) if i != code]
+        lines += [f"* READ OF {name.upper()}"]
+        for label, net, sense in (("clock", "clk", "rise"), ("phase", "rph", "rise"),
+                                  ("wlen", "xrdecoder.wlen", "rise"), ("wordline", f"rwl{word}", "rise"),
+                                  ("latch", "sle", "rise")):
+            lines += ["let t = -1",
+                      f"meas tran t when v({net})=half {sense}=1 td={edge - 1.0:.3f}n",
+                      "let failures = failures + (t lt 0)",
+                      f"let {name}_{label}_ns = t*1e9",
+                      f'echo "{name}_{label}_ns = $&{name}_{label}_ns"']
+        lines += [f"let {name}_lines = 0",
+                  f"foreach line {' '.join(unselected)}",
+                  "  let t = -1",
+                  f"  meas tran t when v(xrdecoder.$line)=half fall=1 td={edge - 1.0:.3f}n",
+                  "  let failures = failures + (t lt 0)",
+                  f"  let {name}_lines = max({name}_lines, t)",
+                  "end",
+                  f"let {name}_lines_ns = {name}_lines*1e9",
+                  f'echo "{name}_lines_ns = $&{name}_lines_ns"',
+                  f"let {name}_rd = 0",
+                  f"foreach bit {BIT_INDICES}",
+                  "  let t = -1",
+                  f"  meas tran t when v(rd$bit)=half {direction}=1 td={edge:.3f}n",
+                  "  let failures = failures + (t lt 0)",
+                  f"  let {name}_rd = max({name}_rd, t)",
+                  "end",
+                  f"let {name}_rd_ns = {name}_rd*1e9",
+                  f'echo "{name}_rd_ns = $&{name}_rd_ns"']
+        expected_high = direction == "rise"
+        sample = bench.edge(k + 1) - SAMPLE_BEFORE_NS
+        lines += [f"foreach bit {BIT_INDICES}",
+                  "  let level = -10",
+                  f"  meas tran level find v(rd$bit) at={sample:.3f}n",
+                  f"  let failures = failures + ((level gt half) ne {int(expected_high)})",
+                  "end"]
+    lines += ["* CYCLE CHARGE"]
+    for name, k in (("idle", idle), ("write", write), ("read", reads["one"][0])):
+        lines += ["let q = 1",
+                  f"meas tran q integ i(vvddp) from={bench.edge(k):.3f}n to={bench.edge(k + 1):.3f}n",
+                  f"let {name}_pc = -q*1e12",
+                  f'echo "{name}_pc = $&{name}_pc"']
+    lines += ["let supply = half*2", 'echo "vdd_v = $&supply"',
+              'echo "failures = $&failures"', ".endc", ".end"]
+    return deck(lines)
+
+
 BENCHES = {
     "smoke": smoke,
     "march": lambda: march_bench("abalone_file march at 100 MHz", 10.0),
@@ -631,6 +812,8 @@ BENCHES = {
     "power": power,
     "powerup_vdd_first": lambda: powerup("vdd"),
     "powerup_vddao_first": lambda: powerup("vddao"),
+    "model_reference": model_reference,
+    "model_blocks": model_blocks,
 }
 
 

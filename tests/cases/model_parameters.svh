@@ -1,0 +1,12 @@
+localparam real CLOCK_NS = 0.30;
+localparam real PREDECODE_NS = 0.30;
+localparam real REPLICA_NS = 0.35;
+localparam real WORDLINE_NS = 0.45;
+localparam real BITLINE_NS = 0.50;
+localparam real OUTPUT_RISE_NS = 0.55;
+localparam real OUTPUT_FALL_NS = 0.55;
+localparam real READ_ENERGY_PJ = 2.5;
+localparam real WRITE_ENERGY_PJ = 2.0;
+localparam real CLOCK_ENERGY_PJ = 1.5;
+localparam real ARRAY_LEAKAGE_NA = 30.0;
+localparam real HEADER_LEAKAGE_NA = 10.0;

@@ -128,6 +128,46 @@ These run outside CI, and their notes name their runs.
 - `make layout_plot` draws `doc/rdecoder_layout.png` from the GDS
   (`doc/layout.rst`).
 
+### Sequencer flow
+
+The sequencer goes alone through the kit's stock OpenROAD flow (OpenROAD-flow-scripts,
+platform sky130hd) in `flow/sequencer.sh`, which is the bench `flow` and which
+`make flow` runs into `build/flow`. The flow starts from the netlist that
+`synth/sequencer.tcl` maps, so the OR2 clock gate and the four buf_4 pin drivers are the
+cells that the SPICE benches simulate. The flow may not resize or remove them, and it
+adds no port buffers.
+
+- CLK runs at 10 ns, with a 5% derate early and late.
+- PD and RST_N arrive at most 2.0 ns and at least 0.1 ns after the clock, and the outputs
+  have 2.0 ns. These budgets count from the mean clock arrival at the registers, as
+  sign-off counts them, so the flow reads the SDC again after the clock tree.
+- Timing repair works at both corners at once, with 0.1 ns of setup and hold margin.
+  The slow Liberty is ss_n40C_1v60, the nearest to the slow corner and slower here than
+  ss_100C_1v60. The fast Liberty is ff_100C_1v95.
+- After routing, OpenSTA times the routed netlist with the flow's own extraction, once at
+  each Liberty in a session of its own. `scripts/flow_figures.py` reads those reports
+  and the router's DRC report and antenna check.
+
+We ran `signoff sim signoff/abalone_file.toml flow` on commit a7c4e69 with the flow's
+files added. The figures come from the routed sequencer of the stock flow. The run took
+55 s on two cores, and openroad peaked at 0.6 GB.
+
+| figure | value | limit |
+|---|---|---|
+| violations | 0 | at most 0 |
+| slack_slow_ns | 0.2247 (hold) | at least 0 |
+| slack_fast_ns | 0.1082 (hold) | at least 0 |
+| sequencer_leakage_nw | 374.44 | reported only |
+
+The routed sequencer has the 20 mapped cells and 6 that the flow added, three clkbuf_8
+and a clkbuf_1 of the clock tree and two hold delay cells. Those six leak 91 nW of the
+374 nW. The leakage is the fast Liberty's at 100 C, so it is no measure of the
+power-down current that the SPICE benches give. The flow's extraction has one nominal
+corner, whereas sign-off would time the slow corner with high RC and the fast one with
+low RC. A first run with the port budgets counted from the CLK pin missed setup by
+24 ps at slow, on the path from the falling-edge register to CLAMP through a clock tree
+of 1.15 ns.
+
 ### Run time
 
 The CI run took 31.5 minutes on 8 cores and 153 core-minutes (9,033 s user and
