@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/abalone_file.toml
 CORNER ?= tt
 
-.PHONY: all setup sequencer flow layout layout_plot netlists generated sizes test smoke sim signoff powerup step_study crossings clean
+.PHONY: all setup sequencer flow layout layout_plot datasheet_waves datasheet_plots netlists generated sizes test smoke sim signoff powerup step_study crossings clean
 
 all: sequencer layout
 
@@ -72,6 +72,20 @@ step_study: sequencer layout
 
 crossings: sequencer layout
 	$(PYTHON) scripts/crossings.py $(if $(JOBS),-j $(JOBS))
+
+# DATASHEET CURVES
+# The waveform runs are two whole-circuit runs at typical, about 3 GB each.
+WAVES := build/signoff/datasheet_waves.sim.read_wave+wakeup_wave/spec
+VALUES ?= build/signoff/abalone_file/spec/values.csv
+
+datasheet_waves: sequencer layout
+	$(PYTHON) scripts/datasheet_waves.py
+
+# RUN names the sign-off run that wrote VALUES, and WAVES_RUN the waveform runs.
+datasheet_plots:
+	test -n "$(RUN)" && test -n "$(WAVES_RUN)"
+	$(PYTHON) scripts/plot_datasheet.py $(VALUES) --run "$(RUN)" --waves-run "$(WAVES_RUN)" \
+		--read-wave $(WAVES)/read_wave/tt/read_wave.txt --wakeup-wave $(WAVES)/wakeup_wave/tt/wakeup_wave.txt
 
 clean:
 	rm -rf build

@@ -1,0 +1,63 @@
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import plot_datasheet  # noqa: E402
+
+
+def test_known_values_in_corner_order():
+    values = plot_datasheet.read_values(CASES / "datasheet_values_known.csv")
+    assert plot_datasheet.per_corner(values, "read_access") == [1.456, 2.191, 1.107, 1.835, 1.850]
+    assert plot_datasheet.row_values(values, "write_margin") == [("slow, seed 1", 400.5), ("slow, seed 2", 388.6)]
+
+
+def test_garbled_value_fails():
+    with pytest.raises(ValueError):
+        plot_datasheet.read_values(CASES / "datasheet_values_garbled.csv")
+
+
+def test_missing_corner_fails():
+    values = plot_datasheet.read_values(CASES / "datasheet_values_short.csv")
+    with pytest.raises(ValueError):
+        plot_datasheet.per_corner(values, "read_access")
+
+
+def test_missing_row_fails():
+    values = plot_datasheet.read_values(CASES / "datasheet_values_known.csv")
+    with pytest.raises(ValueError):
+        plot_datasheet.row_values(values, "hold_margin")
+
+
+def test_known_wave_in_nanoseconds():
+    time, waves = plot_datasheet.read_wave(CASES / "datasheet_wave_known.txt", ["clk", "rd0"])
+    assert list(time) == pytest.approx([0.0, 1.0, 2.0])
+    assert list(waves["clk"]) == pytest.approx([0.0, 0.9, 1.8])
+    assert list(waves["rd0"]) == pytest.approx([1.8, 0.9, 0.0])
+
+
+def test_wave_with_wrong_columns_fails():
+    with pytest.raises(ValueError):
+        plot_datasheet.read_wave(CASES / "datasheet_wave_known.txt", ["clk"])
+    with pytest.raises(ValueError):
+        plot_datasheet.read_wave(CASES / "datasheet_wave_garbled.txt", ["clk"])
+
+
+def test_missing_values_file_fails(tmp_path):
+    code = plot_datasheet.main([str(tmp_path / "values.csv"), "--run", "r", "--read-wave", "a",
+                                "--wakeup-wave", "b", "--waves-run", "w", "--out", str(tmp_path)])
+    assert code == 1
+
+
+def test_wave_lines_follow_save_and_tran():
+    import datasheet_waves
+    deck = "title\n.save v(clk)\n.control\ntran 100p 10n\n.endc\n.end\n"
+    text = datasheet_waves.with_waves(deck, "read_wave", ["clk", "rd0"])
+    assert ".save v(clk) v(clk) v(rd0)" in text
+    assert "tran 100p 10n\nwrdata read_wave.txt v(clk) v(rd0)" in text
+    with pytest.raises(ValueError):
+        datasheet_waves.with_waves("title\n.control\ntran 100p 10n\n", "read_wave", ["clk"])
