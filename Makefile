@@ -74,8 +74,8 @@ crossings: sequencer layout
 	$(PYTHON) scripts/crossings.py $(if $(JOBS),-j $(JOBS))
 
 # DATASHEET CURVES
-# The waveform runs are two whole-circuit runs at typical, about 3 GB each.
-WAVES := build/signoff/datasheet_waves.sim.read_wave+wakeup_wave/spec
+# Three whole-circuit runs at typical, about 3 GB each.
+WAVES := build/signoff/datasheet_waves.sim.read_wave+wakeup_wave+reset_in_flight/spec
 VALUES ?= build/signoff/abalone_file/spec/values.csv
 
 datasheet_waves: sequencer layout

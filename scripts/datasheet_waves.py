@@ -1,4 +1,4 @@
-"""Runs the model reference read and the wake-up bench at typical with their waveforms written out."""
+"""Runs the model reference read and the wake-up bench at typical with their waveforms, and the reset in flight."""
 
 import argparse
 import subprocess
@@ -38,7 +38,7 @@ def with_waves(deck, name, nets):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="run the datasheet's waveform benches at typical")
+    parser = argparse.ArgumentParser(description="run the datasheet's benches at typical")
     parser.add_argument("--out", default="build/waves")
     arguments = parser.parse_args(argv)
     folder = ROOT / arguments.out
@@ -48,8 +48,8 @@ def main(argv=None):
         (folder / f"{name}.sp").write_text(with_waves(bench(), name, nets))
         config += f'\n[[bench]]\nname = "{name}"\ndeck = "{arguments.out}/{name}.sp"\n'
     (folder / "waves.toml").write_text(config)
-    done = subprocess.run(["signoff", "sim", f"{arguments.out}/waves.toml", *WAVES, "--corner", "tt",
-                           "-j", "2"], cwd=ROOT)
+    done = subprocess.run(["signoff", "sim", f"{arguments.out}/waves.toml", *WAVES, "reset_in_flight",
+                           "--corner", "tt", "-j", "3"], cwd=ROOT)
     return done.returncode
 
 

@@ -307,6 +307,25 @@ def smoke():
     return deck(frame(bench) + control(bench, ['echo "failures = $&failures"']))
 
 
+def reset_in_flight():
+    """RST_N falls 0.3 ns after the edge that samples a read and a write of the same word.
+
+    GUARD falls with RST_N, so the write never reaches its row and RD is cleared. The word
+    keeps its old data, which the read after the wake-up returns.
+    """
+    bench = Bench("abalone_file RST_N low over a read and a write in flight")
+    power_up(bench)
+    bench.write(3, 0x1234)
+    bench.read(3)
+    bench.add(we=1, wa=3, wd=0xEDCB, re=1, ra=3, refused=True)
+    bench.add(rst_n=0, check="RD cleared by the reset")
+    bench.add(rst_n=0)
+    bench.add(3)
+    bench.read(3, "old data after the reset")
+    bench.add(1)
+    return deck(frame(bench) + control(bench, ['echo "failures = $&failures"']))
+
+
 def march_element(bench, order, new, pending=None):
     """Reads each word of order while writing new to the one before it in that order.
 
@@ -812,6 +831,7 @@ BENCHES = {
     "power": power,
     "powerup_vdd_first": lambda: powerup("vdd"),
     "powerup_vddao_first": lambda: powerup("vddao"),
+    "reset_in_flight": reset_in_flight,
     "model_reference": model_reference,
     "model_blocks": model_blocks,
 }
