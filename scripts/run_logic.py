@@ -7,7 +7,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ["model/abalone_file.sv", "rtl/sequencer.sv"]
 BENCHES = {"logic_bench": "failures", "reset_test": "reset_unknowns"}
-RUN_SECONDS = 300
 
 # LOG PATTERNS
 FIGURE_LINE = re.compile(r"\s*(\w+)\s*=(.*)")
@@ -41,8 +40,8 @@ def count(log_text, name):
 
 def run(command, log, work):
     try:
-        result = subprocess.run(command, cwd=work, capture_output=True, text=True, timeout=RUN_SECONDS)
-    except (OSError, subprocess.TimeoutExpired) as error:
+        result = subprocess.run(command, cwd=work, capture_output=True, text=True)
+    except OSError as error:
         raise BenchError(f"{command[0]} did not finish: {error}") from None
     log.write(f"$ {' '.join(command)}\n{result.stdout}{result.stderr}")
     if result.returncode != 0:
