@@ -69,7 +69,8 @@ the test or run that covers it. A covering run that is not built yet is listed i
        powered-down state at once.
      - sequencer_block bench at tt, slow and fast, with RST_N falling while the
        periphery runs; the power-up runs at slow and fast with each rail first
-       (``doc/powerup.rst``); the Icarus reset test is not built yet
+       (``doc/powerup.rst``); the Icarus reset test (logic_reset), RST_N low
+       with and without the clock
    * - R7
      - The RD clamps fought the RD drivers through the entry cycle, 5 to 10 mA
        at fast.
@@ -109,7 +110,7 @@ the test or run that covers it. A covering run that is not built yet is listed i
        release with the headers still on.
      - wakeup bench at every corner, a one-cycle PD pulse and reads after it;
        sequencer_block bench, pulses of one and two cycles; the Icarus logic
-       bench is not built yet
+       bench (logic_bench), pulses of one and two cycles
    * - S3
      - Write margin was defined for one data value and hold margin for one
        stored state, so a mismatch sample weak on the other side passed.

@@ -75,10 +75,18 @@ Notes
   VDDAO was still at 0 V. That is the one failure. No cell holds data before VDDAO
   rises, and no cell changed state afterwards, but the run misses the 0.2 V that we
   hold every wordline to, and it stays listed in ``signoff/pending``. With the
-  decoder's schematic the same run gave 0.138 V. A copy of the bench with probes
-  added showed WLEN at 0.39 V and the row gates' outputs at 0.61 V at that moment,
-  with the read enable at 0.17 V, so the row enable path does not yet hold WLEN low
-  while VDDP is below a volt. Gear integration gave 0.203 V on commit 302c489.
+  decoder's schematic the same run gave 0.138 V. Gear integration gave 0.203 V on
+  commit 302c489.
+- A copy of that bench with the row enable path probed (``signoff sim`` at fast on
+  commit 699f0ff, whose circuits are those of 37668f6) shows why. VDDP stays under
+  0.25 V until VDD reaches 1.5 V, then rises to 1.5 V in about 4 ns. Through that
+  rise every node of the periphery rides at about half of VDDP, since no device yet
+  has a defined level. At 19.0 ns, with VDDP at 0.92 V, the read enable sits at
+  0.24 V, WLEN at 0.41 V, the row gate output at 0.57 V and RWL0 at 0.20 V. Half a
+  nanosecond later, at 1.03 V, the row enable path has resolved and every wordline
+  is back under 10 mV. The clamps cannot help, since CLAMP comes from VDDAO. Holding
+  the wordlines lower here would take a change to the drawn row driver or to the
+  headers' behaviour with VDDAO absent, and we have not made one.
 - With VDD first, the header drivers sit on the unpowered VDDAO, so the headers
   conduct and VDDP follows VDD until VDDAO rises and the reset turns them off.
   VDDP then leaks down slowly, which leaves 0.6 V on it at RST_N. Once VDDP is up,

@@ -140,7 +140,7 @@ def main(argv=None):
         labels = {"clk": "CLK", "rph": "read phase", "wlen": "WLEN", "rwl0": "RWL0", "rbl0": "RBL0",
                   "sle": "latch enable", "rd0": "RD0"}
         wave_plot(time, waves, labels, (54.5, 57.5),
-                  f"Read of word 0 (1 after 0) at tt, extracted decoder, {arguments.waves_run}",
+                  f"Read of a 1 after 0 at tt, {arguments.waves_run}",
                   out / "datasheet_read.png")
 
         nets = ["clk", "pd", "vddp", "ready", "hdr_weak_n", "hdr_n", "clamp", "guard", "rd0"]

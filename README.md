@@ -12,7 +12,10 @@ The circuits are hand-written SPICE on sky130A `nfet_01v8` and `pfet_01v8`, with
 junction areas on every device. The read decoder is drawn with a gdstk script
 (`layout/rdecoder.py`), checked in Magic, KLayout and netgen, and every bench
 simulates its extracted netlist. The rest of the macro is schematic, with estimated
-wire loads. The output latches open from a replica
+wire loads. A real-number SystemVerilog model (`model/abalone_file.sv`) takes its
+stage delays, energies and leakage from block runs at each corner, self-checking
+Icarus benches run it around the sequencer RTL, and the sequencer goes through the
+kit's stock OpenROAD flow. `doc/datasheet.rst` is the datasheet. The output latches open from a replica
 read column, so RD changes only when the read data does, and every input pin lands
 on the gate of a VDDP inverter, so a pin held high cannot feed a collapsed
 periphery.
@@ -43,14 +46,18 @@ the capacitance of its drawn wires, and the rest of the macro as schematic with
 estimated wire loads. signoff's own table calls these rows "met on the schematic",
 since most of the macro is, but each run's `cells.spice` holds `rdecoder` as Magic
 extracted it. The cell rows use the bitcell's schematic, and the sequencer row the
-kit's cell SPICE. The model is not built.
+kit's cell SPICE. The model's row compares the real-number model with a transistor
+read of the whole circuit at the same corner, the logic rows run the model and the
+sequencer RTL in Icarus, and the flow rows come from the routed sequencer.
 
-The **CI run** made them: `.ci/run` on a clean clone of commit b3a5372 with an empty
+The **CI run** made them: `.ci/run` on a clean clone of commit 5b01202 with an empty
 HOME, on 8 cores. Its `signoff run signoff/abalone_file.toml` ended in
 `SIGNOFF OPEN` and its `signoff run signoff/read_decoder.toml` in `SIGNOFF PASS`.
 Every whole-circuit bench runs with trapezoidal integration and a 100 ps largest
 step, and checks all 256 cells' final states against the contents that its sequence
-implies. All 19 whole-circuit runs ended with no cell in a wrong state.
+implies. All 24 whole-circuit runs, the model's five transistor reads among them,
+ended with no cell in a wrong state. `doc/datasheet.rst` lists every row at every
+corner with its margin.
 
 ### Rows of the specification
 
@@ -71,35 +78,46 @@ implies. All 19 whole-circuit runs ended with no cell in a wrong state.
 | cell_leakage | fast | 0.104 nA | at most 3.1 nA | schematic cell | met |
 | replica_margin | tt, 30 samples | 187.7 ps | at least 10 ps | extracted decoder | met |
 | unselected_read_wordline | tt, 30 samples | 2.34 mV | at most 200 mV | extracted decoder | met |
+| model_agreement | tt, slow, fast, sf, fs | 4.05% at sf | at most 15% | model against extracted decoder | met |
+| logic_bench | none | 0 failures | 0 | model and sequencer RTL | met |
+| logic_reset | none | 0 unknowns | 0 | model and sequencer RTL | met |
+| flow_violations | none | 0 | 0 | routed sequencer | met |
+| flow_slack_slow | slow Liberty | 0.2247 ns | at least 0 | routed sequencer | met |
+| flow_slack_fast | fast Liberty | 0.1082 ns | at least 0 | routed sequencer | met |
+| sequencer_leakage | fast Liberty | 374.44 nW | reported only | routed sequencer | stretch |
 
 read_wordline_delay belongs to `signoff/read_decoder.toml`, which also found no DRC
 error in Magic or KLayout and an LVS match in netgen, and gave 0.517 ns at tt and
-0.411 ns at fast (`doc/layout.rst`). The planted faults `bitcell_short_pullup` and
-`row_stack_narrow` are caught by the cell_leakage row and by LVS.
+0.411 ns at fast (`doc/layout.rst`). The planted faults are all caught.
+
+| fault | slip | caught by |
+|---|---|---|
+| bitcell_short_pullup | one bitcell pull-up at minimum length | cell_leakage, 3.73 nA |
+| header_bank_narrow | strong header bank 16 um wide for 160 um | model_agreement, 16.4 to 25.0% |
+| sequencer_clamp_early | clamps and GUARD released at the edge that turns the strong headers on | logic_bench, 16 failures |
+| row_stack_narrow | drawn row NAND stack 1.46 um for 1.64 um | LVS of rdecoder |
 
 Active power is over its limit. The drawn decoder's lines, WLEN, ph and pre_n carry
 three to six times the estimated wire, and six predecode lines discharge in every
 read. Random reads and writes drew 0.804 mW and reads of all-ones words with writes
 alternating 0x0000 and 0xFFFF 0.863 mW, against 0.761 mW for the worse case on the
 schematic. The three attempts are in `doc/failures.rst`, and the row stands in
-`signoff/pending`.
-
-The rows model_agreement, logic_bench, logic_reset, flow_violations,
-flow_slack_slow and flow_slack_fast have no bench yet, and the stretch row
-sequencer_leakage is not measured. They stand in `signoff/pending` with the other
-parts not built.
+`signoff/pending`. The model's block runs show that a cycle with no access already
+draws 4.56 pJ at tt, 0.46 mW at 100 MHz, in the clocks, flops, latches and both
+predecoders.
 
 ### Figures at each corner
 
-| corner | read access (ns) | wake-up (ns) | VDDP at release (mV) | VDDP lowest while asleep (mV) | GUARD after its edge (ns) | RD highest from release to first read (mV) |
-|---|---|---|---|---|---|---|
-| tt | 1.456 | 21.03 | -9.2 | -15.5 | 0.84 | 3.5 |
-| slow | 2.191 | 21.72 | -7.1 | -12.9 | 1.39 | 3.2 |
-| fast | 1.107 | 20.70 | -11.1 | -17.7 | 0.65 | 3.3 |
-| sf | 1.835 | 21.38 | -7.0 | -12.8 | 1.23 | 2.8 |
-| fs | 1.850 | 21.41 | -8.5 | -13.9 | 1.01 | 4.2 |
+| corner | read access (ns) | model read access (ns) | wake-up (ns) | VDDP at release (mV) | VDDP lowest while asleep (mV) | GUARD after its edge (ns) | RD highest from release to first read (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.456 | 1.404 | 21.03 | -9.2 | -15.5 | 0.84 | 3.5 |
+| slow | 2.191 | 2.122 | 21.72 | -7.1 | -12.9 | 1.39 | 3.2 |
+| fast | 1.107 | 1.083 | 20.70 | -11.1 | -17.7 | 0.65 | 3.3 |
+| sf | 1.835 | 1.749 | 21.38 | -7.0 | -12.8 | 1.23 | 2.8 |
+| fs | 1.850 | 1.796 | 21.41 | -8.5 | -13.9 | 1.01 | 4.2 |
 
-All from the CI run. RD stays below 5 mV from GUARD's fall to the release and from
+All from the CI run. The model's transistor reference, a shorter read of the same
+words, gave 1.445, 2.184, 1.106, 1.823 and 1.836 ns. RD stays below 5 mV from GUARD's fall to the release and from
 the release to the first read at every corner. VDDP sits up to 18 mV below VSS
 while the headers are off and the bleeder is on. We have not traced the cause, and
 at that level no junction of the periphery conducts noticeably.
@@ -127,6 +145,10 @@ These run outside CI, and their notes name their runs.
   run allows. That miss is listed in `signoff/pending`.
 - `make layout_plot` draws `doc/rdecoder_layout.png` from the GDS
   (`doc/layout.rst`).
+- `make datasheet_waves` runs the model's reference read and the wake-up bench at tt
+  with their waveforms written out, and the reset-in-flight bench. On commit
+  5b01202 all three ended with no failure, and `make datasheet_plots` drew the
+  datasheet's curves from them and from the CI run's `values.csv`.
 
 ### Sequencer flow
 
@@ -148,9 +170,9 @@ adds no port buffers.
   each Liberty in a session of its own. `scripts/flow_figures.py` reads those reports
   and the router's DRC report and antenna check.
 
-We ran `signoff sim signoff/abalone_file.toml flow` on commit a7c4e69 with the flow's
-files added. The figures come from the routed sequencer of the stock flow. The run took
-55 s on two cores, and openroad peaked at 0.6 GB.
+The figures below come from the routed sequencer of the stock flow, in the CI run of
+commit 5b01202, where the flow bench took 62 s. In a run by hand it used two cores,
+and openroad peaked at 0.6 GB.
 
 | figure | value | limit |
 |---|---|---|
@@ -164,38 +186,37 @@ and a clkbuf_1 of the clock tree and two hold delay cells. Those six leak 91 nW 
 374 nW. The leakage is the fast Liberty's at 100 C, so it is no measure of the
 power-down current that the SPICE benches give. The flow's extraction has one nominal
 corner, whereas sign-off would time the slow corner with high RC and the fast one with
-low RC. A first run with the port budgets counted from the CLK pin missed setup by
-24 ps at slow, on the path from the falling-edge register to CLAMP through a clock tree
-of 1.15 ns.
+low RC. A first run with the port budgets counted from the CLK pin missed setup at
+slow (`doc/failures.rst`).
 
 ### Run time
 
-The CI run took 31.5 minutes on 8 cores and 153 core-minutes (9,033 s user and
-127 s system time of `/usr/bin/time`). It ran six ngspice runs at once, picked from
-the 23.5 GB of memory available, and one whole-circuit run peaked at 3.02 GB. The
-whole-circuit configuration took 29.6 minutes of it and the read decoder's 1.9
-minutes after it. A second clean run, of commit 684ff9e, which adds notes and a
-layout script clean-up that draws the same shapes, gave the same figures to every
-printed digit in 30.5 minutes and 141 core-minutes (8,357 s user and 111 s system),
-with the same peak of 3.02 GB. Both runs are over the 30 minutes that CI aims at,
-so `ci_time` stands in `signoff/pending` again. At 153 core-minutes two cores would
-need about 77 minutes, inside CI's two hours. We have not run it on two cores.
+The CI run of commit 5b01202 took 32.0 minutes on 8 cores and 146 core-minutes
+(8,618 s user and 150 s system time of `/usr/bin/time`), with a peak of 3.02 GB for
+one run. `.ci/run` picked six runs at once for the whole-circuit configuration from
+the 23.5 GB available, and ran the read decoder's configuration on one more core
+beside it, where it ended after about 4.5 minutes. The whole-circuit configuration's
+rows took 27.2 minutes and its three planted faults 4.6 minutes after them, most of
+that in the model bench's five corners again under `header_bank_narrow`. The run is
+over the 30 minutes that CI aims at, so `ci_time` stands in `signoff/pending`. At
+146 core-minutes two cores would need about 75 minutes, inside CI's two hours. We
+have not run it on two cores.
 
-| bench | simulated time (ns) | wall time of one run in the CI run of b3a5372 (s) | corners in CI |
+| bench | simulated time (ns) | wall time of one run in the CI run (s) | corners in CI |
 |---|---|---|---|
-| march | 765 | 836 to 934 | tt, slow, fast, sf, fs |
-| march150 | 512 | 624 | tt |
-| power | 545 | 526 | tt |
-| wakeup | 225 | 229 to 247 | tt, slow, fast, sf, fs |
-| read_access | 165 | 186 to 209 | tt, slow, fast, sf, fs |
-| powerdown | 305 | 179 | fast |
-| smoke | 145 | 148 | tt |
-| sequencer_block | 415, sequencer alone | 45 to 46 | tt, slow, fast |
+| march | 765 | 683 to 755 | tt, slow, fast, sf, fs |
+| march150 | 512 | 580 | tt |
+| power | 545 | 516 | tt |
+| wakeup | 225 | 186 to 216 | tt, slow, fast, sf, fs |
+| powerdown | 305 | 163 | fast |
+| read_access | 165 | 139 to 150 | tt, slow, fast, sf, fs |
+| smoke | 145 | 140 | tt |
+| model | 75 of blocks, 85 of the whole circuit | 112 to 129 | tt, slow, fast, sf, fs |
+| flow | the stock flow | 62 | none |
+| sequencer_block | 415, sequencer alone | 40 to 44 | tt, slow, fast |
 
 `signoff run` starts the benches in the order of the specification's rows, so the
-stretch row's march150 and the power bench start last, 19 minutes in, and set the
-end of the whole-circuit run. The read decoder's configuration would fit on the two
-cores left free beside it.
+stretch row's march150 starts 17.5 minutes in and sets the end of the rows.
 
 ## Ports
 
@@ -219,7 +240,8 @@ n+2, so a write or read sampled together with PD still completes.
 ## Set-up and main job
 
 The project needs `signoff`, the sign-off command of this workplace, on the PATH,
-with ngspice 45, Magic, netgen, KLayout, Yosys with the sky130 standard cells, make
+with ngspice 45, Magic, netgen, KLayout, Yosys with the sky130 standard cells,
+Icarus Verilog, OpenROAD with OpenSTA and OpenROAD-flow-scripts in `$FLOW_HOME`, make
 and Python 3 with pip. Only a last line of `SIGNOFF PASS` from `signoff run` is
 signed off. The two commands below do all other set-up on a fresh machine.
 
@@ -229,15 +251,17 @@ make test     # installs the Python packages and runs the script tests
 ```
 
 `make layout` draws the read decoder into `build/gds/rdecoder.gds`, and every
-simulation target draws it first. `make powerup`, `make crossings` and
-`make step_study` make the recorded runs. Each
+simulation target draws it first. `make flow` runs the sequencer's stock flow into
+`build/flow`. `make powerup`, `make crossings`, `make step_study` and
+`make datasheet_waves` make the recorded runs, and `make datasheet_plots` draws the
+datasheet's curves from a sign-off run's `values.csv` and the waveform runs. Each
 whole-circuit run holds about 3 GB, so give `make crossings` a `JOBS=N` to suit the
 machine.
 
 `make smoke` prints the row `function_typical` with the count of wrong bits.
 `.ci/run` is what CI runs. It builds from source, draws the read decoder, runs
-`make test`, then `signoff run` whole on `signoff/abalone_file.toml` and on
-`signoff/read_decoder.toml`, and prints `signoff/pending`.
+`make test`, then `signoff run` whole on `signoff/abalone_file.toml` and, beside it
+on one core, on `signoff/read_decoder.toml`, and prints `signoff/pending`.
 
 ## Layout of the repository
 
@@ -246,14 +270,18 @@ machine.
 | `cells/` | one leaf block a file, the array, both decoders and the top level |
 | `layout/` | the gdstk script that draws the read decoder |
 | `rtl/`, `synth/` | the sequencer and its Yosys script |
-| `benches/` | ngspice decks, one a figure family |
-| `scripts/` | netlist and bench generators, the logical-effort fit, the sequencer netlist converter, the step study, the crossings runner and the layout plot |
+| `model/` | the real-number model |
+| `flow/` | the stock OpenROAD flow's settings and script for the sequencer |
+| `benches/` | ngspice decks, one a figure family, and the Icarus benches |
+| `scripts/` | netlist and bench generators, the logical-effort fit, the sequencer netlist converter, the model bench and its parameter script, the logic and flow runners, the step study, the crossings runner and the plots |
 | `signoff/` | the two configurations, the locked limits and the pending list |
 | `corners/` | the crossings configuration, which adds six corners to the main one |
 | `tests/` | script tests, their cases, and the planted faults |
-| `doc/` | design review, design failures, decoder sizes, the decoder layout, the step study, the crossings and the power-up runs |
+| `doc/` | the datasheet, design review, design failures, decoder sizes, the decoder layout, the step study, the crossings and the power-up runs |
 
 `cells/array.sp`, `cells/abalone_file.sp` and the whole-circuit benches are
 generated by `scripts/make_netlists.py` and `scripts/make_benches.py`, and
-`make generated` checks that the committed copies match. `doc/decoder_sizes.txt`
-is written by `scripts/logical_effort.py` (`make sizes`).
+`make generated` checks that the committed copies match. The model bench's block
+deck `benches/model_blocks.sp` and its reference `benches/model_reference.sp` come
+from the same script. `doc/decoder_sizes.txt` is written by
+`scripts/logical_effort.py` (`make sizes`).
