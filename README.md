@@ -52,7 +52,8 @@ sequencer RTL in Icarus, and the flow rows come from the routed sequencer.
 
 The **CI run** made them: `.ci/run` on a clean clone of commit 5b01202 with an empty
 HOME, on 8 cores. Its `signoff run signoff/abalone_file.toml` ended in
-`SIGNOFF OPEN` and its `signoff run signoff/read_decoder.toml` in `SIGNOFF PASS`.
+`SIGNOFF OPEN` and its `signoff run signoff/read_decoder.toml` in `SIGNOFF PASS`,
+and the run of commit 427a0c5 gave the same verdicts and figures.
 Every whole-circuit bench runs with trapezoidal integration and a 100 ps largest
 step, and checks all 256 cells' final states against the contents that its sequence
 implies. All 24 whole-circuit runs, the model's five transistor reads among them,
@@ -191,32 +192,35 @@ slow (`doc/failures.rst`).
 
 ### Run time
 
-The CI run of commit 5b01202 took 32.0 minutes on 8 cores and 146 core-minutes
-(8,618 s user and 150 s system time of `/usr/bin/time`), with a peak of 3.02 GB for
-one run. `.ci/run` picked six runs at once for the whole-circuit configuration from
-the 23.5 GB available, and ran the read decoder's configuration on one more core
-beside it, where it ended after about 4.5 minutes. The whole-circuit configuration's
-rows took 27.2 minutes and its three planted faults 4.6 minutes after them, most of
-that in the model bench's five corners again under `header_bank_narrow`. The run is
-over the 30 minutes that CI aims at, so `ci_time` stands in `signoff/pending`. At
-146 core-minutes two cores would need about 75 minutes, inside CI's two hours. We
-have not run it on two cores.
+The CI run of commit 427a0c5, which differs from 5b01202 in notes, plots and the
+number of runs that `.ci/run` starts at once, took 29.3 minutes on 8 cores and 149
+core-minutes (8,767 s user and 162 s system time of `/usr/bin/time`). It gave every
+figure of the 5b01202 run to the last printed digit, and caught the same faults.
+`.ci/run` picked seven runs at once for the whole-circuit configuration from the
+23.5 GB available, since one whole-circuit run peaked at 2,953 MiB (3.02 GB), and
+ran the read decoder's configuration on the eighth core beside it, where it ended
+after 7 minutes. At the fullest the machine had 21.7 GB in use and 2.4 GB still
+available. The whole-circuit configuration's rows took 24.4 minutes and its three
+planted faults 4.7 minutes after them, most of that in the model bench's five
+corners again under `header_bank_narrow`. The 5b01202 run, with six runs at once,
+had taken 32.0 minutes and 146 core-minutes. At 149 core-minutes two cores would
+need about 75 minutes, inside CI's two hours. We have not run it on two cores.
 
-| bench | simulated time (ns) | wall time of one run in the CI run (s) | corners in CI |
+| bench | simulated time (ns) | wall time of one run in the CI run of 427a0c5 (s) | corners in CI |
 |---|---|---|---|
-| march | 765 | 683 to 755 | tt, slow, fast, sf, fs |
-| march150 | 512 | 580 | tt |
-| power | 545 | 516 | tt |
-| wakeup | 225 | 186 to 216 | tt, slow, fast, sf, fs |
-| powerdown | 305 | 163 | fast |
-| read_access | 165 | 139 to 150 | tt, slow, fast, sf, fs |
-| smoke | 145 | 140 | tt |
-| model | 75 of blocks, 85 of the whole circuit | 112 to 129 | tt, slow, fast, sf, fs |
-| flow | the stock flow | 62 | none |
-| sequencer_block | 415, sequencer alone | 40 to 44 | tt, slow, fast |
+| march | 765 | 705 to 775 | tt, slow, fast, sf, fs |
+| march150 | 512 | 537 | tt |
+| power | 545 | 459 | tt |
+| wakeup | 225 | 191 to 213 | tt, slow, fast, sf, fs |
+| read_access | 165 | 159 to 183 | tt, slow, fast, sf, fs |
+| powerdown | 305 | 161 | fast |
+| smoke | 145 | 125 | tt |
+| model | 75 of blocks, 85 of the whole circuit | 95 to 114 | tt, slow, fast, sf, fs |
+| flow | the stock flow | 51 | none |
+| sequencer_block | 415, sequencer alone | 38 to 39 | tt, slow, fast |
 
 `signoff run` starts the benches in the order of the specification's rows, so the
-stretch row's march150 starts 17.5 minutes in and sets the end of the rows.
+stretch row's march150 starts 15.6 minutes in and sets the end of the rows.
 
 ## Ports
 
