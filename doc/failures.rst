@@ -249,6 +249,52 @@ and latches and both predecoders switch in every cycle. That is 0.46 mW of the
 0.8 mW before either port does anything. A read adds 3.66 pJ and a write of 16
 flipping bits 2.08 pJ.
 
+A copy of that deck with a supply for each block (``signoff sim`` at tt on commit
+4d134d6, not part of any bench) splits the charge of each kind of cycle, in pJ:
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - idle cycle
+     - write of 16 flipping bits
+     - read of all ones
+   * - phase_gen
+     - 1.56
+     - 1.82
+     - 1.82
+   * - rdecoder (extracted)
+     - 1.97
+     - 1.95
+     - 2.68
+   * - wdecoder
+     - 0.83
+     - 0.91
+     - 0.83
+   * - write drivers
+     - 0.01
+     - 1.29
+     - 0.03
+   * - precharge and sense, 16 columns
+     - 0.00
+     - 0.00
+     - 2.14
+   * - write flops
+     - 0.19
+     - 0.64
+     - 0.22
+   * - read latches
+     - 0.00
+     - 0.03
+     - 0.38
+
+The read decoder alone draws about 2 pJ in every cycle, read or not, because its
+feet are the read phase clock and six lines, the replica and WLEN's wire switch
+whatever RE is. Gating the feet with the latched RE would save that only in idle
+cycles, which the power row does not have. A fourth attempt has to take charge out of
+the drawn decoder's lines and drivers or out of phase_gen, and would need the layout
+and every timing row checked again. We have not made it, and the row stays open.
+
 Sequencer port budgets in the stock flow
 ----------------------------------------
 
