@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+import make_netlists
+
 WORDS = 16
 BITS = 16
 EDGE_PS = 100
@@ -687,8 +689,6 @@ def model_reference():
 # other cells' bitline junctions are a capacitor on each bitline.
 BLOCK_ROWS = (0, 15)
 MISSING_CELL_CAP_FF = 14 * 0.3
-CONTROL_WIRE_FF = {"ck": 10, "ckb": 10, "ckd": 15, "ckdb": 15, "rph": 10, "wph": 10, "rpre_n": 15,
-                   "wpre_n": 10, "wde": 30, "sle": 15, "sleb": 15, "guard": 20, "clamp": 30, "rdone": 15}
 
 
 def model_blocks():
@@ -703,7 +703,6 @@ def model_blocks():
     write = bench.write(0, ALL_ONES)
     reads = {"one": (bench.read(0), 0, "rise"), "zero": (bench.read(15), 15, "fall")}
     bench.add(1)
-    literal = lambda word, i: f"pa{(word >> 0) & 3}" if i == "a" else f"pb{(word >> 2) & 3}"
     bits = range(BITS)
     lines = [bench.title, GENERATED, ".include cells/wdecoder.sp", "",
              "* SUPPLIES", "vvddp vddp 0 {vdd}", "vvddao vddao 0 {vddao}", ""]
@@ -718,24 +717,8 @@ def model_blocks():
               f"rready ready_source ready {SOURCE_OHMS}",
               f"rguard guard_source guard {SOURCE_OHMS}",
               f"rclamp clamp_source clamp {SOURCE_OHMS}", ""]
-    rd = " ".join(f"rd{b}" for b in bits)
-    wwl = " ".join(f"wwl{r}" for r in range(WORDS))
-    rwl = " ".join(f"rwl{r}" for r in range(WORDS))
-    lines += ["* CLOCKS AND PHASES",
-              "xphase clk req weq guard rdone ck ckb ckd ckdb rph rpre_n wph wpre_n ren wen wde sle sleb vddp 0 phase_gen",
-              "xqualify_we we ready we_q vddp 0 qualify_gate",
-              "xqualify_re re ready re_q vddp 0 qualify_gate", "",
-              "* WRITE PORT FLOPS",
-              "xflop_we we_q ck ckb weq weq_b vddp 0 input_flop"]
-    lines += [f"xflop_wa{i} wa{i} ck ckb wa{i}_t wa{i}_c vddp 0 input_flop" for i in range(4)]
-    lines += [f"xflop_wd{b} wd{b} ckd ckdb d{b} db{b} vddp 0 input_flop" for b in bits]
-    lines += ["", "* READ PORT LATCHES", "xlatch_re re_q ckb ck req req_b vddp 0 input_latch"]
-    lines += [f"xlatch_ra{i} ra{i} ckb ck ra{i}_t ra{i}_c vddp 0 input_latch" for i in range(4)]
-    literals = lambda port: " ".join(f"{port}{i}_t {port}{i}_c" for i in range(4))
-    lines += ["", "* DECODERS",
-              f"xwdecoder {literals('wa')} wph wpre_n wen clamp {wwl} vddp 0 wdecoder",
-              f"xrdecoder {literals('ra')} rph rpre_n ren clamp {rwl} vddp 0 rdecoder", "",
-              "* ARRAY SLICE"]
+    lines += make_netlists.front_end(ground="0")
+    lines += ["* ARRAY SLICE"]
     for row in range(WORDS):
         for bit in bits:
             if row in BLOCK_ROWS or bit == 0:
@@ -743,19 +726,15 @@ def model_blocks():
     lines += ["", "* BITLINE WIRE AND MISSING CELLS"]
     for bit in bits:
         extra = 0.0 if bit == 0 else MISSING_CELL_CAP_FF
-        for line in ("wbl", "wblb", "rbl"):
-            lines.append(f"cw_{line}{bit} {line}{bit} 0 {5.0 + extra:.1f}f")
+        for line, wire in (("wbl", make_netlists.WRITE_BITLINE_FF), ("wblb", make_netlists.WRITE_BITLINE_FF),
+                           ("rbl", make_netlists.READ_BITLINE_FF)):
+            lines.append(f"cw_{line}{bit} {line}{bit} 0 {wire + extra:.1f}f")
     lines += ["", "* WORDLINE WIRE"]
     for row in range(WORDS):
-        lines += [f"cw_wwl{row} wwl{row} 0 8.0f", f"cw_rwl{row} rwl{row} 0 8.0f"]
-    lines += ["", "* COLUMNS", f"xreplica {rwl} rpre_n rdone vddp 0 replica_column"]
-    for b in bits:
-        lines += [f"xwrite{b} d{b} db{b} wde wbl{b} wblb{b} vddp 0 write_driver",
-                  f"xsense{b} rbl{b} rpre_n sle sleb guard rd{b} vddp 0 precharge_sense",
-                  f"xrd_clamp{b} rd{b} clamp 0 wl_clamp",
-                  f"cload_rd{b} rd{b} 0 {RD_LOAD}"]
-    lines += ["", "* CONTROL WIRE"]
-    lines += [f"cw_{net} {net} 0 {ff:.1f}f" for net, ff in CONTROL_WIRE_FF.items()]
+        lines += [f"cw_{line}{row} {line}{row} 0 {make_netlists.WORDLINE_FF:.1f}f" for line in ("wwl", "rwl")]
+    lines += [""] + make_netlists.columns(ground="0")
+    lines += ["* LOADS"] + [f"cload_rd{b} rd{b} 0 {RD_LOAD}" for b in bits] + [""]
+    lines += make_netlists.control_wire(ground="0")
     lines += ["", "* START"]
     column = initial_contents()
     for row in range(WORDS):

@@ -57,6 +57,54 @@ def literal_ports(prefix):
     return " ".join(ports)
 
 
+def front_end(ground="vss"):
+    """Phases, access qualification, flops, latches and both decoders, as the top level places them."""
+    lines = ["* CLOCKS AND PHASES",
+             f"xphase clk req weq guard rdone ck ckb ckd ckdb rph rpre_n wph wpre_n ren wen wde sle sleb vddp {ground} phase_gen",
+             "",
+             "* ACCESS QUALIFICATION",
+             f"xqualify_we we ready we_q vddp {ground} qualify_gate",
+             f"xqualify_re re ready re_q vddp {ground} qualify_gate",
+             "",
+             "* WRITE PORT FLOPS",
+             f"xflop_we we_q ck ckb weq weq_b vddp {ground} input_flop"]
+    for i in range(ADDRESS_BITS):
+        lines.append(f"xflop_wa{i} wa{i} ck ckb wa{i}_t wa{i}_c vddp {ground} input_flop")
+    for bit in range(BITS):
+        lines.append(f"xflop_wd{bit} wd{bit} ckd ckdb d{bit} db{bit} vddp {ground} input_flop")
+    lines += ["", "* READ PORT LATCHES", f"xlatch_re re_q ckb ck req req_b vddp {ground} input_latch"]
+    for i in range(ADDRESS_BITS):
+        lines.append(f"xlatch_ra{i} ra{i} ckb ck ra{i}_t ra{i}_c vddp {ground} input_latch")
+    wwl = " ".join(names("wwl", WORDS))
+    rwl = " ".join(names("rwl", WORDS))
+    lines += ["", "* DECODERS",
+              f"xwdecoder {literal_ports('wa')} wph wpre_n wen clamp {wwl} vddp {ground} wdecoder",
+              f"xrdecoder {literal_ports('ra')} rph rpre_n ren clamp {rwl} vddp {ground} rdecoder",
+              ""]
+    return lines
+
+
+def columns(ground="vss"):
+    """The replica column and each bit's write driver, precharge and sense, and RD clamp."""
+    lines = ["* COLUMNS", f"xreplica {' '.join(names('rwl', WORDS))} rpre_n rdone vddp {ground} replica_column"]
+    for bit in range(BITS):
+        lines.append(f"xwrite{bit} d{bit} db{bit} wde wbl{bit} wblb{bit} vddp {ground} write_driver")
+        lines.append(f"xsense{bit} rbl{bit} rpre_n sle sleb guard rd{bit} vddp {ground} precharge_sense")
+        lines.append(f"xrd_clamp{bit} rd{bit} clamp {ground} wl_clamp")
+    lines.append("")
+    return lines
+
+
+def control_wire(ground="vss"):
+    lines = ["* CONTROL WIRE"]
+    for net, femto in CLOCK_WIRE_FF.items():
+        lines.append(f"cw_{net} {net} {ground} {femto}f")
+    # rdone runs from the replica column beside the sense amplifiers, as far as the latch enables
+    lines.append(f"cw_rdone rdone {ground} {CLOCK_WIRE_FF['sle']}f")
+    lines.append("")
+    return lines
+
+
 def top_netlist():
     ports = (["clk", "we"] + names("wa", ADDRESS_BITS) + names("wd", BITS) + ["re"]
              + names("ra", ADDRESS_BITS) + ["pd", "rst_n"] + names("rd", BITS)
@@ -70,56 +118,13 @@ def top_netlist():
     lines.append("xheader hdr_weak_n hdr_n vdd vddp vddao vss header")
     lines.append("")
 
-    lines.append("* CLOCKS AND PHASES")
-    lines.append("xphase clk req weq guard rdone ck ckb ckd ckdb rph rpre_n wph wpre_n ren wen wde sle sleb vddp vss phase_gen")
-    lines.append("")
-
-    lines.append("* ACCESS QUALIFICATION")
-    lines.append("xqualify_we we ready we_q vddp vss qualify_gate")
-    lines.append("xqualify_re re ready re_q vddp vss qualify_gate")
-    lines.append("")
-
-    lines.append("* WRITE PORT FLOPS")
-    lines.append("xflop_we we_q ck ckb weq weq_b vddp vss input_flop")
-    for i in range(ADDRESS_BITS):
-        lines.append(f"xflop_wa{i} wa{i} ck ckb wa{i}_t wa{i}_c vddp vss input_flop")
-    for bit in range(BITS):
-        lines.append(f"xflop_wd{bit} wd{bit} ckd ckdb d{bit} db{bit} vddp vss input_flop")
-    lines.append("")
-
-    lines.append("* READ PORT LATCHES")
-    lines.append("xlatch_re re_q ckb ck req req_b vddp vss input_latch")
-    for i in range(ADDRESS_BITS):
-        lines.append(f"xlatch_ra{i} ra{i} ckb ck ra{i}_t ra{i}_c vddp vss input_latch")
-    lines.append("")
-
-    lines.append("* DECODERS")
-    wwl = " ".join(names("wwl", WORDS))
-    rwl = " ".join(names("rwl", WORDS))
-    lines.append(f"xwdecoder {literal_ports('wa')} wph wpre_n wen clamp {wwl} vddp vss wdecoder")
-    lines.append(f"xrdecoder {literal_ports('ra')} rph rpre_n ren clamp {rwl} vddp vss rdecoder")
-    lines.append("")
-
+    lines += front_end()
     lines.append("* ARRAY")
     bitlines = " ".join(names("wbl", BITS) + names("wblb", BITS) + names("rbl", BITS))
-    lines.append(f"xarray {wwl} {rwl} {bitlines} vddao vss array")
+    lines.append(f"xarray {' '.join(names('wwl', WORDS))} {' '.join(names('rwl', WORDS))} {bitlines} vddao vss array")
     lines.append("")
-
-    lines.append("* COLUMNS")
-    lines.append(f"xreplica {rwl} rpre_n rdone vddp vss replica_column")
-    for bit in range(BITS):
-        lines.append(f"xwrite{bit} d{bit} db{bit} wde wbl{bit} wblb{bit} vddp vss write_driver")
-        lines.append(f"xsense{bit} rbl{bit} rpre_n sle sleb guard rd{bit} vddp vss precharge_sense")
-        lines.append(f"xrd_clamp{bit} rd{bit} clamp vss wl_clamp")
-    lines.append("")
-
-    lines.append("* CONTROL WIRE")
-    for net, femto in CLOCK_WIRE_FF.items():
-        lines.append(f"cw_{net} {net} vss {femto}f")
-    # rdone runs from the replica column beside the sense amplifiers, as far as the latch enables
-    lines.append(f"cw_rdone rdone vss {CLOCK_WIRE_FF['sle']}f")
-    lines.append("")
-
+    lines += columns()
+    lines += control_wire()
     lines.append("* RAIL WIRE")
     lines.append(f"cw_vddp vddp vss {VDDP_RAIL_FF}f")
     lines.append(f"cw_vddao vddao vss {VDDAO_RAIL_FF}f")
