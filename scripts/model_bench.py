@@ -61,6 +61,13 @@ def model_read(folder):
     return model_parameters.figures(ran.stdout, ACCESS_NAMES)
 
 
+def error_pct(model, reference):
+    """The model's read access against the transistors', in percent either way."""
+    if reference <= 0:
+        raise ValueError(f"reference access {reference} ns is not positive")
+    return 100.0 * abs(model - reference) / reference
+
+
 # MAIN
 
 def main():
@@ -82,6 +89,7 @@ def main():
         reference = model_parameters.figures(logs["reference"].read_text(), ACCESS_NAMES + ["failures"])
         if reference["failures"] != 0:
             raise BenchError(f"the transistor read counted {reference['failures']:g} failures")
+        deviation = error_pct(model["access_ns"], reference["access_ns"])
     except (OSError, ValueError, BenchError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
@@ -91,8 +99,7 @@ def main():
     for name in ACCESS_NAMES:
         print(f"{name} = {model[name]:.4f}")
         print(f"reference_{name} = {reference[name]:.4f}")
-    error_pct = 100.0 * abs(model["access_ns"] - reference["access_ns"]) / reference["access_ns"]
-    print(f"access_error_pct = {error_pct:.3f}")
+    print(f"access_error_pct = {deviation:.3f}")
     return 0
 
 

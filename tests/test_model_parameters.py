@@ -82,3 +82,12 @@ def test_missing_log_fails(tmp_path):
     code = model_parameters.main([str(tmp_path / "absent.log"), str(CASES / "model_leakage_known.log"),
                                   str(tmp_path / "out.svh"), "--corner", "tt"])
     assert code == 1
+
+
+def test_model_error_either_way():
+    import model_bench
+    assert model_bench.error_pct(1.404, 1.445) == pytest.approx(2.8374, abs=1e-4)
+    assert model_bench.error_pct(1.486, 1.445) == pytest.approx(2.8374, abs=1e-4)
+    assert model_bench.error_pct(2.89, 1.445) == pytest.approx(100.0)
+    with pytest.raises(ValueError):
+        model_bench.error_pct(1.4, 0.0)
