@@ -737,15 +737,19 @@ def model_blocks():
     lines += make_netlists.control_wire(ground="0")
     lines += ["", "* START"]
     column = initial_contents()
-    for row in range(WORDS):
-        for bit in bits:
-            if row in BLOCK_ROWS or bit == 0:
-                one = row not in BLOCK_ROWS and (column[row] >> bit) & 1
-                q, qb = ("{vddao}", "0") if one else ("0", "{vddao}")
-                lines.append(f".ic v(xcell_{row}_{bit}.q)={q} v(xcell_{row}_{bit}.qb)={qb}")
+    slice_cells = [(row, bit) for row in range(WORDS) for bit in bits if row in BLOCK_ROWS or bit == 0]
+    for row, bit in slice_cells:
+        one = row not in BLOCK_ROWS and (column[row] >> bit) & 1
+        q, qb = ("{vddao}", "0") if one else ("0", "{vddao}")
+        lines.append(f".ic v(xcell_{row}_{bit}.q)={q} v(xcell_{row}_{bit}.qb)={qb}")
+
+    # Row 0 ends all ones from the timed write, and every other cell as it started.
+    final = {(row, bit): int(row == 0 or (row not in BLOCK_ROWS and (column[row] >> bit) & 1))
+             for row, bit in slice_cells}
     nets = ["vddp", "clk", "rph", "sle", "xrdecoder.wlen", "rwl0", "rwl15"]
     nets += [f"xrdecoder.p{group}{i}" for group in "ab" for i in range(4)]
     nets += [f"rd{b}" for b in bits]
+    nets += [f"xcell_{row}_{bit}.q" for row, bit in slice_cells]
     lines += ["", ".save " + " ".join(f"v({n})" for n in nets) + " i(vvddp)",
               f".options method={METHOD}",
               ".control", "set num_threads=1",
@@ -789,6 +793,11 @@ def model_blocks():
                   f"  meas tran level find v(rd$bit) at={sample:.3f}n",
                   f"  let failures = failures + ((level gt half) ne {int(expected_high)})",
                   "end"]
+    lines += ["* CELL STATES", "let cell_failures = 0"]
+    for (row, bit), one in final.items():
+        lines += [f"let q = v(xcell_{row}_{bit}.q)",
+                  f"let cell_failures = cell_failures + ((q[length(q)-1] gt half) ne {one})"]
+    lines += ["let failures = failures + cell_failures", 'echo "cell_failures = $&cell_failures"']
     lines += ["* CYCLE CHARGE"]
     for name, k in (("idle", idle), ("write", write), ("read", reads["one"][0])):
         lines += ["let q = 1",
