@@ -244,10 +244,10 @@ lines set most of the decoder's charge, and the next savings lie outside the
 decoder, in the phase clocks and the write port.
 
 The model's block runs put a number on that. In the model bench's block deck at tt,
-a cycle with no access draws 4.56 pJ from VDDP, since the phase clocks, the flops
-and latches and both predecoders switch in every cycle. That is 0.46 mW of the
-0.8 mW before either port does anything. A read adds 3.66 pJ and a write of 16
-flipping bits 2.08 pJ.
+in the CI run of 5b01202 (schematic periphery, extracted decoder), a cycle with no
+access draws 4.56 pJ from VDDP, since the phase clocks, the flops and latches and
+both predecoders switch in every cycle. That is 0.46 mW of the 0.8 mW before either
+port does anything. A read adds 3.66 pJ and a write of 16 flipping bits 2.08 pJ.
 
 A copy of that deck with a supply for each block (``signoff sim`` at tt on commit
 4d134d6, not part of any bench) splits the charge of each kind of cycle, in pJ:
@@ -298,23 +298,25 @@ and every timing row checked again. We have not made it, and the row stays open.
 Sequencer port budgets in the stock flow
 ----------------------------------------
 
-The first run of ``flow/sequencer.sh`` counted the 2.0 ns port budgets of PD,
-RST_N and the outputs from the CLK pin. It missed setup by 24 ps at the slow
-Liberty, on the path from the falling-edge register to CLAMP, because the clock
-tree adds 1.15 ns ahead of the registers. The SDC now counts the budgets from the
-mean clock arrival at the registers, as sign-off counts them, and the flow reads
-the SDC again once the tree is built. The budgets themselves are unchanged.
+The first run of ``flow/sequencer.sh`` (``signoff sim`` on the working tree before
+commit 42b7a30) counted the 2.0 ns port budgets of PD, RST_N and the outputs from
+the CLK pin. It missed setup by 24 ps at the slow Liberty, on the path from the
+falling-edge register to CLAMP, because the clock tree adds 1.15 ns ahead of the
+registers. The SDC now counts the budgets from the mean clock arrival at the
+registers, as sign-off counts them, and the flow reads the SDC again once the tree
+is built. The budgets themselves are unchanged.
 
 Picoampere leakage in the model's block runs
 --------------------------------------------
 
-The first leakage deck of the model bench averaged the cell currents from 50 to
-100 ns with a 0.5 ns largest step and ngspice's default current tolerance of
-1 pA. The two cells draw about 9 pA each at tt, and the figures moved by a factor
-of two when the header beside them was removed, which changes nothing but the
-step history. The deck now sets the current tolerance to 0.1 fA, takes 0.1 ns
-steps and averages from 300 to 400 ns, and the same change then moved the cells'
-figures by under 1%.
+The first leakage deck of the model bench (``signoff sim`` at tt on the working tree
+before commit 42b7a30, schematic cells and header) averaged the cell currents from
+50 to 100 ns with a 0.5 ns largest step and ngspice's default current tolerance of 1
+pA. The two cells draw about 9 pA each at tt, and the figures moved by a factor of
+two when the header beside them was removed, which changes nothing but the step
+history. The deck now sets the current tolerance to 0.1 fA, takes 0.1 ns steps and
+averages from 300 to 400 ns, and the same change then moved the cells' figures by
+under 1%.
 
 Model parameter list
 --------------------

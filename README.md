@@ -53,7 +53,7 @@ sequencer RTL in Icarus, and the flow rows come from the routed sequencer.
 The **CI run** made them: `.ci/run` on a clean clone of commit 5b01202 with an empty
 HOME, on 8 cores. Its `signoff run signoff/abalone_file.toml` ended in
 `SIGNOFF OPEN` and its `signoff run signoff/read_decoder.toml` in `SIGNOFF PASS`,
-and the run of commit 427a0c5 gave the same verdicts and figures.
+and the runs of commits 427a0c5 and bc8db97 gave the same verdicts and figures.
 Every whole-circuit bench runs with trapezoidal integration and a 100 ps largest
 step, and checks all 256 cells' final states against the contents that its sequence
 implies. All 24 whole-circuit runs, the model's five transistor reads among them,
@@ -192,19 +192,25 @@ slow (`doc/failures.rst`).
 
 ### Run time
 
-The CI run of commit 427a0c5, which differs from 5b01202 in notes, plots and the
-number of runs that `.ci/run` starts at once, took 29.3 minutes on 8 cores and 149
-core-minutes (8,767 s user and 162 s system time of `/usr/bin/time`). It gave every
-figure of the 5b01202 run to the last printed digit, and caught the same faults.
+The last CI run, of commit bc8db97, took 29.8 minutes on 8 cores and 153
+core-minutes (9,002 s user and 154 s system time of `/usr/bin/time`), with nothing
+else running. It gave every row's figure of the 5b01202 run to the last printed
+digit, and caught the same faults. Since 5b01202 the model's block deck takes its
+periphery from the top level's own netlist functions, which adds the top level's
+10 fF of wire on READY, and checks its 46 cells' final states, and CI runs seven
+whole-circuit runs at once. The model's energies moved in the fourth digit and its
+stage delays not at all.
+
 `.ci/run` picked seven runs at once for the whole-circuit configuration from the
-23.5 GB available, since one whole-circuit run peaked at 2,953 MiB (3.02 GB), and
-ran the read decoder's configuration on the eighth core beside it, where it ended
-after 7 minutes. At the fullest the machine had 21.7 GB in use and 2.4 GB still
-available. The whole-circuit configuration's rows took 24.4 minutes and its three
-planted faults 4.7 minutes after them, most of that in the model bench's five
-corners again under `header_bank_narrow`. The 5b01202 run, with six runs at once,
-had taken 32.0 minutes and 146 core-minutes. At 149 core-minutes two cores would
-need about 75 minutes, inside CI's two hours. We have not run it on two cores.
+23.4 GB available, since one whole-circuit run peaks at 2,953 MiB (3.02 GB), and ran
+the read decoder's configuration on the eighth core beside it. At the fullest the
+machine had 21.6 GB in use and 2.5 GB still available. The whole-circuit
+configuration's rows took 24.8 minutes and its three planted faults 4.8 minutes
+after them, most of that in the model bench's five corners again under
+`header_bank_narrow`. The run of 427a0c5 had taken 29.3 minutes and 149
+core-minutes, and the run of 5b01202, with six runs at once, 32.0 minutes and 146.
+The margin under 30 minutes is small. At 153 core-minutes two cores would need
+about 77 minutes, inside CI's two hours. We have not run it on two cores.
 
 | bench | simulated time (ns) | wall time of one run in the CI run of 427a0c5 (s) | corners in CI |
 |---|---|---|---|
