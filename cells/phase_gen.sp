@@ -1,9 +1,12 @@
 .subckt phase_gen clk req weq guard rdone ck ckb ckd ckdb rph rpre_n wph wpre_n ren wen wde sle sleb vddp vss
 * Edges are counted in gate delays from the CLK pin. rph follows CLK after four,
 * wph follows its inverse after five. Each precharge rises two gates before its foot
-* turns on and falls four gates after it turns off, so wlen (two gates after its phase)
-* is down before any predecode line recovers. Only the read phase and the precharge
-* release sit on the access path. The other branches run at a fanout of five to eight.
+* turns on. The write precharge falls four gates after its foot turns off, so wlen (two
+* gates after its phase) is down before any predecode line recovers. The read precharge
+* falls six gates after its foot, since the read wordline takes four gates to fall and
+* bitline precharge into a read stack that is still on wastes charge in every column.
+* Only the read phase and the precharge release sit on the access path. The other
+* branches run at a fanout of five to eight.
 
 * CLK INPUT
 xp1 n1 clk vddp vddp sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ about 25 fF on n1, fanout 4 on the access path
@@ -42,28 +45,30 @@ xp9 d5 d4 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2
 xn9 d5 d4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
 xp10 d6 d5 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as d3
 xn10 d6 d5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
-xp11 d7 d6 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ CLK inverted seven times, one NAND input and d8, about 5 fF
+xp11 d7 d6 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as d3
 xn11 d7 d6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
-xp12 d8 d7 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ CLK after eight, one NAND input, about 3 fF
+xp12 d8 d7 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ CLK after eight, one NAND input and d9, about 5 fF
 xn12 d8 d7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+xp29 d9 d8 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ CLK inverted nine times, one NAND input, about 3 fF
+xn29 d9 d8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
 
 * READ PRECHARGE
 * Only the release at CLK rise is timed, so the n1 PMOS is wide and the rest are small.
 xp13a rpre_n n1 vddp vddp sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ 16 bitline and nine predecode precharge gates and the drawn line, about 75 fF
-xp13b rpre_n d7 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ unit, holds rpre_n through the high phase
+xp13b rpre_n d9 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ unit, holds rpre_n through the high phase
 xn13a rpre_n n1 rpre_n_mid vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.353 pd=3.94 ps=0.42 $ series pair, the whole low phase to precharge
-xn13b rpre_n_mid d7 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0 as=0.487 pd=0 ps=3.94 $ series pair
+xn13b rpre_n_mid d9 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0 as=0.487 pd=0 ps=3.94 $ series pair
 
 * WRITE PHASE
 xp14 w3 n2 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ unit, the write phase is not on the access path
 xn14 w3 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
 xp15 w4 w3 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ unit, into the wph stage
 xn15 w4 w3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
-xp16 wph w4 vddp vddp sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ ten small feet, two wlen gates and wire, about 32 fF, fanout 5
+xp16 wph w4 vddp vddp sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ nine small feet, one wlen gate and wire, about 26 fF, fanout 4
 xn16 wph w4 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ half the PMOS
 
 * WRITE PRECHARGE
-xp17a wpre_n n2 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ ten minimum precharge gates and wire, about 16 fF
+xp17a wpre_n n2 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nine minimum precharge gates and wire, about 14 fF
 xp17b wpre_n d8 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ unit
 xn17a wpre_n n2 wpre_n_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.176 pd=2.26 ps=0.42 $ series pair, the whole high phase to precharge
 xn17b wpre_n_mid d8 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0 as=0.244 pd=0 ps=2.26 $ series pair
@@ -90,8 +95,8 @@ xp22a wde_b n1 vddp vddp sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365
 xp22b wde_b wen vddp vddp sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ as the n1 PMOS
 xn22a wde_b n1 wde_b_mid vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.265 pd=3.1 ps=0.42 $ series pair, the untimed edge
 xn22b wde_b_mid wen vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0 as=0.365 pd=0 ps=3.1 $ series pair
-xp23 wde wde_b vddp vddp sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ equal to the NMOS, a slow rise in the low phase
-xn23 wde wde_b vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ 16 driver enables and wire, about 72 fF, fanout 5 on the fall
+xp23 wde wde_b vddp vddp sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ equal to the NMOS, a slow rise in the low phase
+xn23 wde wde_b vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ 16 driver enables and wire, about 40 fF, fanout 4 on the fall
 
 * SENSE LATCH ENABLE
 * The latch opens when the replica column resolves and closes from n2, at CLK fall plus

@@ -52,10 +52,10 @@ xkeep_line0 line0 line0_buffer vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0
 xna_line0 line0 a0 line0_foot vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.353 pd=3.94 ps=0.42 $ line_dynamic size 2, two in series with the foot
 xnb_line0 line0 a1 line0_foot vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0 pd=3.94 ps=0 $ parallel branch on the same foot diffusion
 xfoot_line0 line0_foot ph vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0 as=0.487 pd=0 ps=3.94 $ same width as a data device
-xbn_line0 line0_buffer line0 vss vss sky130_fd_pr__nfet_01v8 w=2.08 l=0.15 ad=0.603 as=0.603 pd=4.74 ps=4.74 $ line_buffer, also the keeper feedback, below its logical-effort size to save switched charge
+xbn_line0 line0_buffer line0 vss vss sky130_fd_pr__nfet_01v8 w=1.04 l=0.15 ad=0.302 as=0.302 pd=2.66 ps=2.66 $ line_buffer, also the keeper feedback, half its PMOS's width since only its rise is timed
 xbp_line0 line0_buffer line0 vddp vddp sky130_fd_pr__pfet_01v8 w=4.16 l=0.15 ad=1.21 as=1.21 pd=8.9 ps=8.9 $ line_buffer
-xdn_line0 p0 line0_buffer vss vss sky130_fd_pr__nfet_01v8 w=2.72 l=0.15 ad=0.789 as=0.789 pd=6.02 ps=6.02 $ line_driver, four row gates and 24 fF of drawn line, below its logical-effort size like the buffer
-xdp_line0 p0 line0_buffer vddp vddp sky130_fd_pr__pfet_01v8 w=5.44 l=0.15 ad=1.58 as=1.58 pd=11.46 ps=11.46 $ line_driver
+xdn_line0 p0 line0_buffer vss vss sky130_fd_pr__nfet_01v8 w=2.72 l=0.15 ad=0.789 as=0.789 pd=6.02 ps=6.02 $ line_driver, four row gates and 24 fF of drawn line, below its logical-effort size to save switched charge
+xdp_line0 p0 line0_buffer vddp vddp sky130_fd_pr__pfet_01v8 w=2.72 l=0.15 ad=0.789 as=0.789 pd=6.02 ps=6.02 $ line_driver
 
 * LINE 1
 xpre_line1 line1 pre_n vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as in line 0
@@ -63,10 +63,10 @@ xkeep_line1 line1 line1_buffer vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0
 xna_line1 line1 a0b line1_foot vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.353 pd=3.94 ps=0.42 $ as in line 0
 xnb_line1 line1 a1 line1_foot vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0 pd=3.94 ps=0 $ as in line 0
 xfoot_line1 line1_foot ph vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0 as=0.487 pd=0 ps=3.94 $ as in line 0
-xbn_line1 line1_buffer line1 vss vss sky130_fd_pr__nfet_01v8 w=2.08 l=0.15 ad=0.603 as=0.603 pd=4.74 ps=4.74 $ as in line 0
+xbn_line1 line1_buffer line1 vss vss sky130_fd_pr__nfet_01v8 w=1.04 l=0.15 ad=0.302 as=0.302 pd=2.66 ps=2.66 $ as in line 0
 xbp_line1 line1_buffer line1 vddp vddp sky130_fd_pr__pfet_01v8 w=4.16 l=0.15 ad=1.21 as=1.21 pd=8.9 ps=8.9 $ as in line 0
 xdn_line1 p1 line1_buffer vss vss sky130_fd_pr__nfet_01v8 w=2.72 l=0.15 ad=0.789 as=0.789 pd=6.02 ps=6.02 $ as in line 0
-xdp_line1 p1 line1_buffer vddp vddp sky130_fd_pr__pfet_01v8 w=5.44 l=0.15 ad=1.58 as=1.58 pd=11.46 ps=11.46 $ as in line 0
+xdp_line1 p1 line1_buffer vddp vddp sky130_fd_pr__pfet_01v8 w=2.72 l=0.15 ad=0.789 as=0.789 pd=6.02 ps=6.02 $ as in line 0
 
 * LINE 2
 xpre_line2 line2 pre_n vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as in line 0
@@ -74,10 +74,10 @@ xkeep_line2 line2 line2_buffer vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0
 xna_line2 line2 a0 line2_foot vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.353 pd=3.94 ps=0.42 $ as in line 0
 xnb_line2 line2 a1b line2_foot vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0 pd=3.94 ps=0 $ as in line 0
 xfoot_line2 line2_foot ph vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0 as=0.487 pd=0 ps=3.94 $ as in line 0
-xbn_line2 line2_buffer line2 vss vss sky130_fd_pr__nfet_01v8 w=2.08 l=0.15 ad=0.603 as=0.603 pd=4.74 ps=4.74 $ as in line 0
+xbn_line2 line2_buffer line2 vss vss sky130_fd_pr__nfet_01v8 w=1.04 l=0.15 ad=0.302 as=0.302 pd=2.66 ps=2.66 $ as in line 0
 xbp_line2 line2_buffer line2 vddp vddp sky130_fd_pr__pfet_01v8 w=4.16 l=0.15 ad=1.21 as=1.21 pd=8.9 ps=8.9 $ as in line 0
 xdn_line2 p2 line2_buffer vss vss sky130_fd_pr__nfet_01v8 w=2.72 l=0.15 ad=0.789 as=0.789 pd=6.02 ps=6.02 $ as in line 0
-xdp_line2 p2 line2_buffer vddp vddp sky130_fd_pr__pfet_01v8 w=5.44 l=0.15 ad=1.58 as=1.58 pd=11.46 ps=11.46 $ as in line 0
+xdp_line2 p2 line2_buffer vddp vddp sky130_fd_pr__pfet_01v8 w=2.72 l=0.15 ad=0.789 as=0.789 pd=6.02 ps=6.02 $ as in line 0
 
 * LINE 3
 xpre_line3 line3 pre_n vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as in line 0
@@ -85,10 +85,10 @@ xkeep_line3 line3 line3_buffer vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0
 xna_line3 line3 a0b line3_foot vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.353 pd=3.94 ps=0.42 $ as in line 0
 xnb_line3 line3 a1b line3_foot vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0 pd=3.94 ps=0 $ as in line 0
 xfoot_line3 line3_foot ph vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0 as=0.487 pd=0 ps=3.94 $ as in line 0
-xbn_line3 line3_buffer line3 vss vss sky130_fd_pr__nfet_01v8 w=2.08 l=0.15 ad=0.603 as=0.603 pd=4.74 ps=4.74 $ as in line 0
+xbn_line3 line3_buffer line3 vss vss sky130_fd_pr__nfet_01v8 w=1.04 l=0.15 ad=0.302 as=0.302 pd=2.66 ps=2.66 $ as in line 0
 xbp_line3 line3_buffer line3 vddp vddp sky130_fd_pr__pfet_01v8 w=4.16 l=0.15 ad=1.21 as=1.21 pd=8.9 ps=8.9 $ as in line 0
 xdn_line3 p3 line3_buffer vss vss sky130_fd_pr__nfet_01v8 w=2.72 l=0.15 ad=0.789 as=0.789 pd=6.02 ps=6.02 $ as in line 0
-xdp_line3 p3 line3_buffer vddp vddp sky130_fd_pr__pfet_01v8 w=5.44 l=0.15 ad=1.58 as=1.58 pd=11.46 ps=11.46 $ as in line 0
+xdp_line3 p3 line3_buffer vddp vddp sky130_fd_pr__pfet_01v8 w=2.72 l=0.15 ad=0.789 as=0.789 pd=6.02 ps=6.02 $ as in line 0
 
 .ends predecoder
 
@@ -100,20 +100,20 @@ xkeep_replica replica replica_buffer vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=
 xna_replica replica vddp replica_foot vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.353 pd=3.94 ps=0.42 $ as in the lines, gate tied on like the one mismatch of the slowest line
 xnb_replica replica vss replica_foot vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0 pd=3.94 ps=0 $ as in the lines, gate tied off
 xfoot_replica replica_foot ph vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0 as=0.487 pd=0 ps=3.94 $ as in the lines
-xbn_replica replica_buffer replica vss vss sky130_fd_pr__nfet_01v8 w=2.08 l=0.15 ad=0.603 as=0.603 pd=4.74 ps=4.74 $ as in the lines
+xbn_replica replica_buffer replica vss vss sky130_fd_pr__nfet_01v8 w=1.04 l=0.15 ad=0.302 as=0.302 pd=2.66 ps=2.66 $ as in the lines
 xbp_replica replica_buffer replica vddp vddp sky130_fd_pr__pfet_01v8 w=4.16 l=0.15 ad=1.21 as=1.21 pd=8.9 ps=8.9 $ as in the lines
 xdn_replica replica_out replica_buffer vss vss sky130_fd_pr__nfet_01v8 w=2.72 l=0.15 ad=0.789 as=0.789 pd=6.02 ps=6.02 $ as in the lines, into the same row gate load and wire
-xdp_replica replica_out replica_buffer vddp vddp sky130_fd_pr__pfet_01v8 w=5.44 l=0.15 ad=1.58 as=1.58 pd=11.46 ps=11.46 $ as in the lines
+xdp_replica replica_out replica_buffer vddp vddp sky130_fd_pr__pfet_01v8 w=2.72 l=0.15 ad=0.789 as=0.789 pd=6.02 ps=6.02 $ as in the lines
 
 * REPLICA LOAD
 xload_n0 vss replica_out vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=0.15 ad=0.476 as=0.476 pd=3.86 ps=3.86 $ gate of one row_nand3 input
-xload_p0 vddp replica_out vddp vddp sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.316 as=0.316 pd=2.76 ps=2.76 $ gate of one row_nand3 input
+xload_p0 vddp replica_out vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ gate of one row_nand3 input
 xload_n1 vss replica_out vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=0.15 ad=0.476 as=0.476 pd=3.86 ps=3.86 $ as above
-xload_p1 vddp replica_out vddp vddp sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.316 as=0.316 pd=2.76 ps=2.76 $ as above
+xload_p1 vddp replica_out vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as above
 xload_n2 vss replica_out vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=0.15 ad=0.476 as=0.476 pd=3.86 ps=3.86 $ as above
-xload_p2 vddp replica_out vddp vddp sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.316 as=0.316 pd=2.76 ps=2.76 $ as above
+xload_p2 vddp replica_out vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as above
 xload_n3 vss replica_out vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=0.15 ad=0.476 as=0.476 pd=3.86 ps=3.86 $ as above
-xload_p3 vddp replica_out vddp vddp sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.316 as=0.316 pd=2.76 ps=2.76 $ as above
+xload_p3 vddp replica_out vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as above
 
 * ROW ENABLE
 xsense_n done replica_out vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ replica_sense at three times the unit, since the drawn done node made its stage the slowest
@@ -134,9 +134,9 @@ xdp_wlen wlen wlen_n vddp vddp sky130_fd_pr__pfet_01v8 w=11.07 l=0.15 ad=3.207 a
 xn_wlen wl_n wlen mid2 vss sky130_fd_pr__nfet_01v8 w=1.64 l=0.15 ad=0.476 as=0.344 pd=3.86 ps=0.42 $ row_nand3 size 1.30, wlen arrives last so it sits at the top
 xn_pb mid2 pb mid1 vss sky130_fd_pr__nfet_01v8 w=1.64 l=0.15 ad=0 as=0.344 pd=0 ps=0.42 $ row_nand3
 xn_pa mid1 pa vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=0.15 ad=0 as=0.476 pd=0 ps=3.86 $ row_nand3
-xp_wlen wl_n wlen vddp vddp sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.316 as=0.316 pd=2.76 ps=2.76 $ row_nand3, releases the wordline at the phase end
-xp_pb wl_n pb vddp vddp sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.316 as=0.316 pd=2.76 ps=2.76 $ row_nand3
-xp_pa wl_n pa vddp vddp sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.316 as=0.316 pd=2.76 ps=2.76 $ row_nand3
+xp_wlen wl_n wlen vddp vddp sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.316 as=0.316 pd=2.76 ps=2.76 $ row_nand3, releases the wordline ahead of the bitline precharge
+xp_pb wl_n pb vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ row_nand3 at minimum, it only holds wl_n high in unselected rows and loads a line
+xp_pa wl_n pa vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xp_pb
 
 * WORDLINE DRIVER
 xn_wl wl wl_n vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=0.15 ad=0.577 as=0.577 pd=4.56 ps=4.56 $ row_driver size 4.74, 16 um of access gates and 10 fF

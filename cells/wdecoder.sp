@@ -1,10 +1,10 @@
 .subckt wdecoder a0 a0b a1 a1b a2 a2b a3 a3b ph pre_n en clamp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddp vss
 
-* PREDECODE GROUPS
-* Group B's row enable is never used, so its en is tied low and its wlen gate stays quiet.
-* Its replica still discharges every phase, which keeps the two groups an equal load on ph.
-xgroup_a a0 a0b a1 a1b ph pre_n en pa0 pa1 pa2 pa3 wlen vddp vss write_predecoder
-xgroup_b a2 a2b a3 a3b ph pre_n vss pb0 pb1 pb2 pb3 wlen_unused vddp vss write_predecoder
+* PREDECODE GROUPS AND ROW ENABLE
+* One replica line serves both groups, as in the read decoder.
+xgroup_a a0 a0b a1 a1b ph pre_n pa0 pa1 pa2 pa3 vddp vss write_predecoder
+xgroup_b a2 a2b a3 a3b ph pre_n pb0 pb1 pb2 pb3 vddp vss write_predecoder
+xenable ph pre_n en wlen vddp vss write_row_enable
 
 * ROWS
 xrow0 pa0 pb0 wlen wl0 vddp vss write_row_driver

@@ -1,12 +1,17 @@
 .subckt write_driver d db wde wbl wblb vddp vss
 
 * CROSS-COUPLED PULL-UP
-xpbl wbl wblb vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, so the pull-down stack overpowers it
-xpblb wblb wbl vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, so the pull-down stack overpowers it
+* Each pull-up is cut by its own line's data, so the pull-down never fights it and the
+* pair drives only the line that stays high.
+xpbl wbl wblb pbl vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.176 pd=2.26 ps=0.42 $ series pair, as strong as one minimum device
+xpbld pbl db vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0 as=0.244 pd=0 ps=2.26 $ off while d is 0
+xpblb wblb wbl pblb vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.176 pd=2.26 ps=0.42 $ as for wbl
+xpblbd pblb d vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0 as=0.244 pd=0 ps=2.26 $ off while d is 1
 
-* PULL-DOWN STACKS
-xnbl wbl db footbl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.21 pd=2.58 ps=2.42 $ stack of two about three times the pull-up
-xnblen footbl wde vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0 as=0.29 pd=0 ps=2.58 $ same as its data device
-xnblb wblb d footblb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.21 pd=2.58 ps=2.42 $ stack of two about three times the pull-up
-xnblben footblb wde vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0 as=0.29 pd=0 ps=2.58 $ same as its data device
+* PULL-DOWN
+* Only one side conducts at a time, so both data devices share one enable device and
+* wde sees a single gate in each column.
+xnbl wbl db foot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.21 pd=2.58 ps=2.42 $ stack of two, with no pull-up to fight
+xnblb wblb d foot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.21 pd=2.58 ps=2.42 $ as for wbl
+xnen foot wde vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as a data device
 .ends

@@ -230,7 +230,8 @@ def row_cell(bus):
     strip.x = bus
     strip.tap("n")
     strip.device("n", 1.64, ["pa", "pb", "wlen"], ["vss", "mid1", "mid2", "wl_n"])  # row_nand3 stack
-    strip.device("p", 1.09, ["wlen", "pb", "pa"], ["wl_n", "vddp", "wl_n", "vddp"])  # row_nand3 pull-ups
+    strip.device("p", 1.09, ["wlen"], ["wl_n", "vddp"])  # row_nand3 pull-up that releases the wordline
+    strip.device("p", 0.42, ["pb", "pa"], ["wl_n", "vddp", "wl_n"])  # row_nand3 pull-ups, minimum
     strip.device("p", 1.325, ["wl_n"] * 3, ["vddp", "wl", "vddp", "wl"])  # 3.98 um row_driver
     strip.tap("p")
     strip.device("n", 0.995, ["wl_n"] * 2, ["vss", "wl", "vss"])  # 1.99 um row_driver
@@ -248,12 +249,12 @@ def line_cell():
     strip.tap("n")
     strip.device("n", 1.68, ["ph"], ["vss", "foot"])  # foot
     strip.device("n", 1.68, ["ax", "ay"], ["line", "foot", "line"])  # the two mismatch branches
-    strip.device("n", 2.08, ["line"], ["vss", "buffer"])  # line_buffer
+    strip.device("n", 1.04, ["line"], ["vss", "buffer"])  # line_buffer, skewed toward its rise
     strip.tap("p")
     strip.device("p", 0.84, ["pre_n"], ["vddp", "line"])  # precharge
     strip.device("p", 0.42, ["buffer"], ["line", "vddp"], length=1.0)  # long-channel keeper
     strip.device("p", 2.08, ["line"] * 2, ["vddp", "buffer", "vddp"])  # 4.16 um line_buffer
-    strip.device("p", 2.72, ["buffer"] * 2, ["vddp", "out", "vddp"])  # 5.44 um line_driver
+    strip.device("p", 2.72, ["buffer"], ["vddp", "out"])  # line_driver, skewed toward its fall
     strip.device("n", 2.72, ["buffer"], ["out", "vss"])  # line_driver
     strip.tap("n")
     return strip
@@ -271,7 +272,7 @@ def enable_cell():
     strip.device("p", 2.74, ["done", "en", "ph"], ["wlen_n", "vddp", "wlen_n", "vddp"])  # wlen_nand3
     strip.device("p", 2.52, ["rep"], ["vddp", "done"])  # replica_sense
     strip.device("p", 2.77, ["wlen_n"] * 4, ["vddp", "wlen"] * 2 + ["vddp"])  # 11.07 um wlen_driver
-    strip.device("p", 1.09, ["rep"] * 4, ["vddp"] * 5)  # four row gate inputs of load
+    strip.device("p", 0.42, ["rep"] * 4, ["vddp"] * 5)  # four row gate inputs of load
     strip.tap("p")
     strip.device("n", 2.765, ["wlen_n"] * 2, ["wlen", "vss", "wlen"])  # 5.53 um wlen_driver
     strip.device("n", 1.64, ["rep"] * 4, ["vss"] * 5)  # four row gate inputs of load
