@@ -79,37 +79,37 @@ decoder simulates its extracted netlist.
      - Longest run (s)
    * - read_access
      - ``signoff sim corners/crossings.toml read_access --corner CROSSING -j 1 --out build/crossings/read_access/CROSSING --samples 0``
-     - 37668f6
-     - schematic of aon_buffer, header, phase_gen, qualify_gate, input_flop and 16 more
-     - 203
+     - 49c8d38
+     - schematic of aon_buffer, header, phase_gen, qualify_gate, input_flop and 17 more
+     - 188
    * - smoke
      - ``signoff sim corners/crossings.toml smoke --corner CROSSING -j 1 --out build/crossings/smoke/CROSSING --samples 0``
-     - 37668f6
-     - schematic of aon_buffer, header, phase_gen, qualify_gate, input_flop and 16 more
-     - 176
+     - 49c8d38
+     - schematic of aon_buffer, header, phase_gen, qualify_gate, input_flop and 17 more
+     - 142
    * - decoder_mismatch
      - ``signoff sim corners/crossings.toml decoder_mismatch --corner CROSSING -j 1 --out build/crossings/decoder_mismatch/CROSSING --samples 5``
-     - 37668f6
+     - 49c8d38
      - configured netlists
-     - 96
+     - 63
    * - cell_margin
      - ``signoff sim corners/crossings.toml cell_margin --corner CROSSING -j 1 --out build/crossings/cell_margin/CROSSING --at vdd=VDD --at vddao=VDDAO --samples 5``
-     - 37668f6
+     - 49c8d38
      - schematic of bitcell
-     - 6
+     - 4
    * - decoder_block
      - ``signoff sim corners/crossings.toml decoder_block --corner CROSSING -j 1 --out build/crossings/decoder_block/CROSSING --samples 0``
-     - 37668f6
+     - 49c8d38
      - configured netlists
-     - 88
+     - 69
    * - sequencer_block
      - ``signoff sim corners/crossings.toml sequencer_block --corner CROSSING -j 1 --out build/crossings/sequencer_block/CROSSING --samples 0``
-     - 37668f6
+     - 49c8d38
      - schematic of sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nor2_1, sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__dfrtn_1 and 3 more
-     - 47
+     - 41
    * - cell_leakage
      - ``signoff sim corners/crossings.toml cell_leakage --corner CROSSING -j 1 --out build/crossings/cell_leakage/CROSSING --samples 0``
-     - 37668f6
+     - 49c8d38
      - schematic of bitcell
      - 1
 
@@ -148,12 +148,12 @@ read_access
      - 0
      - 0
    * - access_ns
-     - 1.418
-     - 2.161
-     - 1.506
-     - 1.047
-     - 2.191
-     - 1.107
+     - 1.396
+     - 2.132
+     - 1.464
+     - 1.036
+     - 2.153
+     - 1.105
 
 smoke
 ~~~~~
@@ -197,19 +197,19 @@ decoder_mismatch
      - ``slow_low_parasitics``
      - ``fast_high_parasitics``
    * - margin_ps
-     - 183.1 to 185.5
-     - 270.9 to 274.4
-     - 199.8 to 202.9
-     - 141.8 to 143.8
-     - 277.2 to 280.1
-     - 150.4 to 152.9
+     - 178.7 to 184.9
+     - 264.2 to 275.1
+     - 195.6 to 202.8
+     - 138.8 to 143
+     - 269.7 to 281.1
+     - 147.7 to 152
    * - unselected_wl_mv
-     - 2.328 to 2.385
-     - 1.986 to 2.039
-     - 2.377 to 2.417
-     - 2.561 to 2.638
-     - 1.823 to 1.905
-     - 3.003 to 3.061
+     - 1.884 to 1.968
+     - 1.641 to 1.69
+     - 1.95 to 2.031
+     - 2.028 to 2.12
+     - 1.484 to 1.526
+     - 2.67 to 2.957
    * - measure_failures
      - 0
      - 0
@@ -316,82 +316,82 @@ decoder_block
      - ``slow_low_parasitics``
      - ``fast_high_parasitics``
    * - idle_wlen
-     - 0.03767
-     - 0.03769
-     - 0.03761
-     - 0.03744
-     - 0.02674
-     - 0.04514
+     - 0.02341
+     - 0.02331
+     - 0.02377
+     - 0.02401
+     - 0.01554
+     - 0.02962
    * - decode_ns
-     - 0.653
-     - 0.9749
-     - 0.7238
-     - 0.5081
-     - 0.9705
-     - 0.5483
+     - 0.6314
+     - 0.9423
+     - 0.699
+     - 0.4908
+     - 0.9389
+     - 0.5291
    * - wlen_ns
-     - 0.5159
-     - 0.7649
-     - 0.5707
-     - 0.4022
-     - 0.7623
-     - 0.4342
+     - 0.4941
+     - 0.7325
+     - 0.5459
+     - 0.3847
+     - 0.7307
+     - 0.4148
    * - ph_to_wl_ns
-     - 0.493
-     - 0.7502
-     - 0.5501
-     - 0.3803
-     - 0.7459
-     - 0.4107
+     - 0.4714
+     - 0.7177
+     - 0.5254
+     - 0.3631
+     - 0.7143
+     - 0.3915
    * - predecode_ns
-     - 0.1643
-     - 0.2533
-     - 0.1868
-     - 0.1267
-     - 0.2459
-     - 0.1394
+     - 0.1454
+     - 0.2252
+     - 0.1649
+     - 0.1113
+     - 0.2188
+     - 0.122
    * - replica_ns
-     - 0.1943
-     - 0.2884
-     - 0.2128
-     - 0.1503
-     - 0.2945
-     - 0.1599
+     - 0.1912
+     - 0.2839
+     - 0.2097
+     - 0.148
+     - 0.2898
+     - 0.1577
    * - row_ns
-     - 0.1372
-     - 0.21
+     - 0.1373
+     - 0.2098
      - 0.1531
-     - 0.1059
-     - 0.2082
-     - 0.1141
+     - 0.1061
+     - 0.2081
+     - 0.1143
    * - wlen_margin_ns
-     - 0.1873
-     - 0.2784
-     - 0.2051
-     - 0.1445
-     - 0.2852
-     - 0.1535
+     - 0.1846
+     - 0.2745
+     - 0.2024
+     - 0.1426
+     - 0.2811
+     - 0.1517
    * - glitch_v
-     - 0.002298
-     - 0.001994
-     - 0.002351
-     - 0.002481
-     - 0.001838
-     - 0.003003
+     - 0.001842
+     - 0.001628
+     - 0.001915
+     - 0.002002
+     - 0.001454
+     - 0.002712
    * - glitch_fraction
-     - 0.001129
-     - 0.001194
-     - 0.001412
-     - 0.001223
-     - 0.001099
-     - 0.001482
+     - 0.0009052
+     - 0.0009751
+     - 0.00115
+     - 0.0009867
+     - 0.0008692
+     - 0.001338
    * - idle_wlen_v
-     - 0.03767
-     - 0.03769
-     - 0.03761
-     - 0.03744
-     - 0.02674
-     - 0.04514
+     - 0.02341
+     - 0.02331
+     - 0.02377
+     - 0.02401
+     - 0.01554
+     - 0.02962
    * - measure_failures
      - 0
      - 0
@@ -510,20 +510,20 @@ limit that CI applies at its own corners. A stretch row gates nothing.
      - ``fast_high_parasitics``
    * - read_access
      - at most 4 ns
-     - 1.418 met
-     - 2.161 met
-     - 1.506 met
-     - 1.047 met
-     - 2.191 met
-     - 1.107 met
+     - 1.396 met
+     - 2.132 met
+     - 1.464 met
+     - 1.036 met
+     - 2.153 met
+     - 1.105 met
    * - read_access_stretch
      - at most 2.5 ns (stretch)
-     - 1.418 met
-     - 2.161 met
-     - 1.506 met
-     - 1.047 met
-     - 2.191 met
-     - 1.107 met
+     - 1.396 met
+     - 2.132 met
+     - 1.464 met
+     - 1.036 met
+     - 2.153 met
+     - 1.105 met
    * - function_typical
      - at most 0 bits
      - 0 met
@@ -534,20 +534,20 @@ limit that CI applies at its own corners. A stretch row gates nothing.
      - 0 met
    * - replica_margin
      - at least 10 ps
-     - 183.1 met
-     - 270.9 met
-     - 199.8 met
-     - 141.8 met
-     - 277.2 met
-     - 150.4 met
+     - 178.7 met
+     - 264.2 met
+     - 195.6 met
+     - 138.8 met
+     - 269.7 met
+     - 147.7 met
    * - unselected_read_wordline
      - at most 200 mV
-     - 2.385 met
-     - 2.039 met
-     - 2.417 met
-     - 2.638 met
-     - 1.905 met
-     - 3.061 met
+     - 1.968 met
+     - 1.69 met
+     - 2.031 met
+     - 2.12 met
+     - 1.526 met
+     - 2.957 met
    * - write_margin
      - at least 150 mV
      - 596.6 met

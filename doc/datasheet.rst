@@ -111,7 +111,7 @@ the first access is taken at edge 1.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the CI run of commit 5b01202 (``.ci/run`` on a clean
+Every figure below comes from the CI run of commit 49c8d38 (``.ci/run`` on a clean
 clone, ``signoff run signoff/abalone_file.toml``). The whole-circuit rows simulate
 the read decoder's extracted netlist with the capacitance of its drawn wires, and
 the rest of the macro as schematic with estimated wire loads. The cell rows use the
@@ -131,33 +131,33 @@ transistor read of the whole circuit at the same corner. The corners are tt (1.8
      - netlist
    * - read_access
      - tt
-     - 1.456 ns
+     - 1.426 ns
      - at most 4 ns
-     - 2.544 ns
+     - 2.574 ns
      - whole circuit, extracted decoder
    * - read_access
      - slow
-     - 2.191 ns
+     - 2.153 ns
      - at most 4 ns
-     - 1.809 ns
+     - 1.847 ns
      - whole circuit, extracted decoder
    * - read_access
      - fast
-     - 1.107 ns
+     - 1.105 ns
      - at most 4 ns
-     - 2.893 ns
+     - 2.895 ns
      - whole circuit, extracted decoder
    * - read_access
      - sf
-     - 1.835 ns
+     - 1.810 ns
      - at most 4 ns
-     - 2.165 ns
+     - 2.190 ns
      - whole circuit, extracted decoder
    * - read_access
      - fs
-     - 1.85 ns
+     - 1.811 ns
      - at most 4 ns
-     - 2.15 ns
+     - 2.189 ns
      - whole circuit, extracted decoder
    * - march
      - tt
@@ -191,39 +191,39 @@ transistor read of the whole circuit at the same corner. The corners are tt (1.8
      - whole circuit, extracted decoder
    * - wake_up
      - tt
-     - 21.03 ns
+     - 21.00 ns
      - at most 30.00 ns
-     - 8.972 ns
+     - 9.000 ns
      - whole circuit, extracted decoder
    * - wake_up
      - slow
-     - 21.72 ns
+     - 21.69 ns
      - at most 30.00 ns
-     - 8.276 ns
+     - 8.310 ns
      - whole circuit, extracted decoder
    * - wake_up
      - fast
-     - 20.70 ns
+     - 20.68 ns
      - at most 30.00 ns
-     - 9.297 ns
+     - 9.320 ns
      - whole circuit, extracted decoder
    * - wake_up
      - sf
-     - 21.38 ns
+     - 21.35 ns
      - at most 30.00 ns
-     - 8.624 ns
+     - 8.648 ns
      - whole circuit, extracted decoder
    * - wake_up
      - fs
-     - 21.41 ns
+     - 21.36 ns
      - at most 30.00 ns
-     - 8.587 ns
+     - 8.635 ns
      - whole circuit, extracted decoder
    * - powerdown_current
      - fast
-     - 0.04651 uA
+     - 0.04612 uA
      - at most 1.5 uA
-     - 1.453 uA
+     - 1.454 uA
      - whole circuit, extracted decoder
    * - write_margin
      - slow, least of 100 samples
@@ -239,9 +239,9 @@ transistor read of the whole circuit at the same corner. The corners are tt (1.8
      - schematic cell
    * - active_power
      - tt
-     - 0.863 mW
+     - 0.7833 mW
      - at most 0.8 mW
-     - -0.063 mW, missed
+     - 0.01674 mW
      - whole circuit, extracted decoder
    * - function_typical
      - tt
@@ -251,33 +251,33 @@ transistor read of the whole circuit at the same corner. The corners are tt (1.8
      - whole circuit, extracted decoder
    * - model_agreement
      - tt
-     - 2.841 %
+     - 2.971 %
      - at most 15.00 %
-     - 12.16 %
+     - 12.03 %
      - model against the whole circuit, extracted decoder
    * - model_agreement
      - slow
-     - 2.829 %
+     - 2.807 %
      - at most 15.00 %
-     - 12.17 %
+     - 12.19 %
      - model against the whole circuit, extracted decoder
    * - model_agreement
      - fast
-     - 2.07 %
+     - 2.372 %
      - at most 15.00 %
-     - 12.93 %
+     - 12.63 %
      - model against the whole circuit, extracted decoder
    * - model_agreement
      - sf
-     - 4.05 %
+     - 4.381 %
      - at most 15.00 %
-     - 10.95 %
+     - 10.62 %
      - model against the whole circuit, extracted decoder
    * - model_agreement
      - fs
-     - 2.177 %
+     - 2.266 %
      - at most 15.00 %
-     - 12.82 %
+     - 12.73 %
      - model against the whole circuit, extracted decoder
    * - logic_bench
      - no corner
@@ -311,9 +311,9 @@ transistor read of the whole circuit at the same corner. The corners are tt (1.8
      - routed sequencer
    * - read_access_stretch
      - tt
-     - 1.456 ns
+     - 1.426 ns
      - at most 2.5 ns (stretch)
-     - 1.044 ns
+     - 1.074 ns
      - whole circuit, extracted decoder
    * - march_150
      - tt
@@ -353,23 +353,23 @@ transistor read of the whole circuit at the same corner. The corners are tt (1.8
      - schematic cell
    * - replica_margin
      - tt, least of 30 samples
-     - 187.7 ps
+     - 185.6 ps
      - at least 10.00 ps
-     - 177.7 ps
+     - 175.6 ps
      - extracted decoder
    * - unselected_read_wordline
      - tt, highest of 30 samples
-     - 2.336 mV
+     - 1.901 mV
      - at most 200.0 mV
-     - 197.7 mV
+     - 198.1 mV
      - extracted decoder
 
-Active power is over its limit by 63 uW and stands in ``signoff/pending`` with three
-recorded attempts (``doc/failures.rst``). Its figure is the worse of random reads
-and writes (0.804 mW) and reads of all-ones words with writes flipping every bit.
+Active power is the worse of random reads and writes (0.739 mW) and reads of
+all-ones words with writes flipping every bit (0.783 mW). It holds with 17 uW to
+spare after the fourth attempt recorded in ``doc/failures.rst``.
 In the power-down run at fast, with every address and data pin held high, VDD drew
 0.009 uA and VDDAO 0.032 uA. The read decoder's own configuration gave a read
-wordline delay of 0.517, 0.746 and 0.411 ns at tt, slow and fast on its extracted
+wordline delay of 0.494, 0.714 and 0.392 ns at tt, slow and fast on its extracted
 netlist, against 0.8 ns (``doc/layout.rst``).
 
 Read access at each corner, with the model's error against the transistors above
@@ -433,83 +433,83 @@ The parameters at each corner, from the same CI run:
      - sf
      - fs
    * - ``CLOCK_NS``
-     - 0.2569
-     - 0.3548
-     - 0.2109
-     - 0.3278
-     - 0.3027
+     - 0.2566
+     - 0.3546
+     - 0.2076
+     - 0.3279
+     - 0.3028
    * - ``PREDECODE_NS``
-     - 0.1896
-     - 0.2815
-     - 0.1483
-     - 0.2313
-     - 0.2498
+     - 0.1674
+     - 0.2567
+     - 0.13
+     - 0.2086
+     - 0.226
    * - ``REPLICA_NS``
-     - 0.2063
-     - 0.2977
-     - 0.1635
-     - 0.2665
-     - 0.2429
+     - 0.2038
+     - 0.2898
+     - 0.161
+     - 0.261
+     - 0.2414
    * - ``WORDLINE_NS``
-     - 0.1327
-     - 0.1861
-     - 0.1059
-     - 0.1672
-     - 0.1656
+     - 0.1304
+     - 0.1874
+     - 0.1018
+     - 0.1733
+     - 0.1648
    * - ``BITLINE_NS``
-     - 0.4443
-     - 0.714
-     - 0.3306
-     - 0.5304
-     - 0.6105
+     - 0.4442
+     - 0.7054
+     - 0.3349
+     - 0.5339
+     - 0.6071
    * - ``OUTPUT_RISE_NS``
-     - 0.0884
-     - 0.1444
-     - 0.0637
-     - 0.1123
-     - 0.1144
+     - 0.0857
+     - 0.1258
+     - 0.0605
+     - 0.1249
+     - 0.1161
    * - ``OUTPUT_FALL_NS``
-     - 0.1743
-     - 0.2877
-     - 0.1239
-     - 0.2256
-     - 0.2243
+     - 0.1792
+     - 0.2941
+     - 0.1226
+     - 0.2276
+     - 0.2199
    * - model read access (ns)
-     - 1.404
-     - 2.122
-     - 1.083
-     - 1.749
-     - 1.796
+     - 1.382
+     - 2.088
+     - 1.058
+     - 1.732
+     - 1.762
    * - transistor read access (ns)
-     - 1.445
-     - 2.184
-     - 1.106
-     - 1.823
-     - 1.836
+     - 1.424
+     - 2.148
+     - 1.084
+     - 1.811
+     - 1.803
    * - error (%)
-     - 2.841
-     - 2.829
-     - 2.07
-     - 4.05
-     - 2.177
+     - 2.971
+     - 2.807
+     - 2.372
+     - 4.381
+     - 2.266
    * - ``CLOCK_ENERGY_PJ``
-     - 4.563
-     - 3.575
-     - 6.272
-     - 3.529
-     - 3.918
+     - 4.194
+     - 3.281
+     - 5.695
+     - 3.231
+     - 3.509
    * - ``READ_ENERGY_PJ``
-     - 3.661
-     - 2.884
-     - 4.746
-     - 2.952
-     - 2.937
+     - 3.682
+     - 2.833
+     - 5.012
+     - 2.909
+     - 3.173
    * - ``WRITE_ENERGY_PJ``
-     - 2.083
-     - 1.593
-     - 2.657
-     - 1.5
-     - 1.754
+     - 1.715
+     - 1.317
+     - 2.121
+     - 1.315
+     - 1.423
    * - ``ARRAY_LEAKAGE_NA``
      - 2.223
      - 1.507
@@ -543,7 +543,7 @@ Modes
 - Reset. RST_N low forces the powered-down state at once. We simulated RST_N
   falling 0.3 ns after the edge that samples a read and a write of the same word
   (``benches/reset_in_flight.sp``, at tt in ``make datasheet_waves`` on commit
-  5b01202). GUARD falls with RST_N, so the write never reaches its row and the word
+  49c8d38). GUARD falls with RST_N, so the write never reaches its row and the word
   keeps its old data, RD read 0 before the next edge, and the read after the
   wake-up that follows returned the old word. No other cell changed state.
 
@@ -560,7 +560,7 @@ Not checked
 - Only the read decoder is drawn. Every other block is schematic with estimated
   wire loads, and the sequencer's routed layout is not simulated.
 - The power-up run with VDD first at fast misses the 0.2 V that we hold the
-  wordlines to (0.204 V, with VDDAO still at 0 V and no data stored), as
+  wordlines to (0.213 V, with VDDAO still at 0 V and no data stored), as
   ``doc/powerup.rst`` records.
 - The model's time constant of VDDP under the weak header is not measured, and the
   sequencer's leakage is not in the model's ``I_VDDAO_UA``.

@@ -239,9 +239,9 @@ runs of the power bench at tt on the working layout before commit 302c489.
   three times the unit, which kept read_wordline_delay at 0.746 ns at slow. The CI
   run of commit b3a5372 gave 0.863 mW.
 
-The row stays open in ``signoff/pending``. The dynamic predecoder's six discharging
-lines set most of the decoder's charge, and the next savings lie outside the
-decoder, in the phase clocks and the write port.
+The row then stayed open in ``signoff/pending``. The dynamic predecoder's six
+discharging lines set most of the decoder's charge, and the next savings seemed to lie
+outside the decoder, in the phase clocks and the write port.
 
 The model's block runs put a number on that. In the model bench's block deck at tt,
 in the CI run of 5b01202 (schematic periphery, extracted decoder), a cycle with no
@@ -249,8 +249,9 @@ access draws 4.56 pJ from VDDP, since the phase clocks, the flops and latches an
 both predecoders switch in every cycle. That is 0.46 mW of the 0.8 mW before either
 port does anything. A read adds 3.66 pJ and a write of 16 flipping bits 2.08 pJ.
 
-A copy of that deck with a supply for each block (``signoff sim`` at tt on commit
-4d134d6, not part of any bench) splits the charge of each kind of cycle, in pJ:
+A copy of that deck with a supply for each block, the split deck below (``signoff
+sim`` at tt on commit 4d134d6, not part of any bench), splits the charge of each kind
+of cycle, in pJ:
 
 .. list-table::
    :header-rows: 1
@@ -291,9 +292,72 @@ A copy of that deck with a supply for each block (``signoff sim`` at tt on commi
 The read decoder alone draws about 2 pJ in every cycle, read or not, because its
 feet are the read phase clock and six lines, the replica and WLEN's wire switch
 whatever RE is. Gating the feet with the latched RE would save that only in idle
-cycles, which the power row does not have. A fourth attempt has to take charge out of
-the drawn decoder's lines and drivers or out of phase_gen, and would need the layout
-and every timing row checked again. We have not made it, and the row stays open.
+cycles, which the power row does not have.
+
+A second copy, with a supply for each of phase_gen's drivers, showed that its charge
+goes into real loads. rpre_n, rph, wde and the two data flop clocks draw 0.15 to
+0.26 pJ each, and half of rph's and rpre_n's load is the drawn decoder's wire.
+
+The fourth attempt took charge out of six places. Each step was a ``signoff sim`` of
+the split deck at tt on the working tree before commit 49c8d38, and the figures are
+the deck's. ``signoff sim`` of the power bench at tt on the tree of that commit then
+gave 0.783 mW for the flipping data and 0.739 mW for random data, and its CI run
+gave the same.
+
+- The write drivers no longer fight their own pull-ups (next note). The 16 drivers
+  drew 0.90 pJ in a write of 16 flipping bits, down from 1.29 pJ.
+- The two data devices of each write driver share one enable device, so wde sees 16
+  gates instead of 32, and its driver went from 3.36 to 2.52 um. phase_gen's share
+  of a write fell by 0.07 pJ.
+- The read decoder's row gate pull-ups on pa and pb went to minimum width, since
+  they only hold wl_n high in unselected rows, and the replica line's loads followed.
+  The pull-up on WLEN kept its width (two notes on).
+- The read decoder's line buffers and line drivers were skewed toward their timed
+  edges, 1.04/4.16 and 2.72/2.72 um. With the row gates, the decoder's charge fell
+  from 2.68 to 2.44 pJ in a read and from 1.97 to 1.69 pJ in an idle cycle.
+- The write decoder's group B replica, kept only to load wph as group A did, went.
+  ``write_row_enable`` now serves both groups, as the read decoder's row enable does.
+  0.83 to 0.73 pJ a cycle.
+- The read precharge falls two gates later (two notes on). Precharge and sense drew
+  2.00 pJ in a read of all ones, down from 2.13 pJ.
+
+The same changes took read_wordline_delay at slow from 0.746 to 0.714 ns, since the
+row gates and line drivers now load the timed edges less.
+
+Write drivers fighting their own pull-ups
+-----------------------------------------
+
+The cross-coupled write driver pulled a write bitline down through a stack about
+three times the strength of the PMOS that held it up, and that PMOS stayed on until
+the other line, raised by a minimum PMOS, had come up. Every flipping column drew
+that crowbar current, and in the split deck the 16 drivers drew 1.29 pJ in a write
+of 16 flipping bits.
+
+Each pull-up now has a series PMOS on its own line's data, so it is off whenever its
+line is to be pulled down and the pair drives only the line that stays high. The
+drivers then drew 0.90 pJ. When the data changes without a write, both lines float at
+their last levels, and the high one sags through the shared enable device, until the
+next write drives them. No write wordline is open in that time.
+
+Slow wordline release
+---------------------
+
+In the fourth attempt all three pull-ups of the read row gate first went to minimum
+width. The selected wordline then fell later at the end of the read phase, the bitline
+precharge met read stacks that were still on, and precharge and sense in the split
+deck rose from 2.14 to 2.49 pJ in a read. The pull-up on WLEN went back to 1.09 um,
+and only the two on the predecode lines stayed at minimum.
+
+Bitline precharge into an open read stack
+-----------------------------------------
+
+The read precharge fell four gates after the read phase, and the read wordline takes
+four gates to fall (WLEN gate, WLEN driver, row gate, wordline driver). In every read
+the 16 bitline precharge devices therefore turned on while the read stacks still
+conducted. The read precharge now takes its late edge from a ninth inverter of the
+delay chain, two gates later, and precharge and sense in the split deck fell from
+2.13 to 2.00 pJ in a read of all ones. The precharge still has the low phase less
+ten gate delays.
 
 Sequencer port budgets in the stock flow
 ----------------------------------------

@@ -11,7 +11,7 @@ extracted netlist, so no figure of the macro uses the decoder's schematic any mo
 .. image:: rdecoder_layout.png
    :width: 60%
 
-The plot comes from ``make layout_plot`` on commit 302c489.
+The plot comes from ``make layout_plot`` on commit 49c8d38.
 
 Row pitch
 ---------
@@ -66,7 +66,7 @@ Sizes
 
 The sizes come from ``scripts/logical_effort.py`` (``doc/decoder_sizes.txt``), run
 with the wire loads of the extracted layout in place of the first estimates of 6 fF.
-Three stages depart from it.
+Four stages depart from it.
 
 .. list-table::
    :header-rows: 1
@@ -82,18 +82,25 @@ Three stages depart from it.
        little to the replica line's load
    * - line_buffer
      - 2.53 / 5.06
-     - 2.08 / 4.16
-     - the first sizes save switched charge in the six lines that discharge in every
-       read
+     - 1.04 / 4.16
+     - six lines discharge in every read, so every size below logical effort saves
+       charge, and only the buffer's rise and the driver's fall are timed
    * - line_driver
      - 4.55 / 9.10
-     - 2.72 / 5.44
+     - 2.72 / 2.72
      - as the buffer
+   * - row_nand3
+     - 1.64 / 1.09
+     - 1.64 / 0.42 on pa and pb, 1.09 on WLEN
+     - the pull-ups on pa and pb only hold wl_n high in unselected rows, and each one
+       loads a predecode line. The pull-up on WLEN releases the wordline ahead of the
+       bitline precharge and keeps its size.
 
 Checks
 ------
 
-``signoff run signoff/read_decoder.toml`` on commit 302c489 ended in ``SIGNOFF PASS``.
+``signoff run signoff/read_decoder.toml`` in the CI run of commit 49c8d38 ended in
+``SIGNOFF PASS``.
 
 .. list-table::
    :header-rows: 1
@@ -103,16 +110,16 @@ Checks
    * - DRC, Magic's full rules and the kit's KLayout deck
      - no error
    * - LVS, netgen against ``cells/rdecoder.sp``
-     - match, 316 drawn devices
+     - match, 307 drawn devices
    * - area
-     - 5,500 um2
+     - 5,575 um2
    * - planted fault ``row_stack_narrow``
      - caught by LVS
 
 Extracted wire capacitance
 --------------------------
 
-``signoff extract signoff/read_decoder.toml rdecoder`` on commit 302c489 gave these
+``signoff extract signoff/read_decoder.toml rdecoder`` on commit 49c8d38 gave these
 totals for each net's wire, coupling included, beside the estimates that the
 schematic carried.
 
@@ -124,30 +131,31 @@ schematic carried.
      - extracted (fF)
    * - WLEN
      - 6
-     - 33.9
+     - 33.8
    * - predecode lines
      - 6
-     - 17.5 to 26.5
+     - 17.8 to 26.9
    * - replica line
      - 6
-     - 21.8
+     - 21.4
    * - ph
      - none
      - 35.6
    * - pre_n
      - none
-     - 36.9
+     - 36.7
    * - a row's wl_n
      - none
-     - 4.0
+     - 4.3
 
 Read wordline delay
 -------------------
 
 The row read_wordline_delay holds the delay from the read phase to the selected read
-wordline at 0.8 ns. The extracted figures come from the same ``signoff run`` of commit
-302c489. The schematic figures come from ``signoff sim`` of a copy of ``decoder_block``
-with stage measures added, on the schematic decoder of commit 9bf786a.
+wordline at 0.8 ns. The extracted figures come from the same ``signoff run`` in the CI
+run of commit 49c8d38. The schematic figures come from ``signoff sim`` of a copy of
+``decoder_block`` with stage measures added, on the first schematic decoder of commit
+9bf786a, before the drawn sizes.
 
 .. list-table::
    :header-rows: 1
@@ -157,10 +165,10 @@ with stage measures added, on the schematic decoder of commit 9bf786a.
      - extracted (ns)
    * - tt
      - 0.405
-     - 0.517
+     - 0.494
    * - slow
      - 0.581
-     - 0.746
+     - 0.714
    * - fast
      - 0.319
-     - 0.411
+     - 0.392

@@ -23,10 +23,10 @@ if any of these holds:
 Results
 -------
 
-The figures come from ``make powerup`` (``signoff sim signoff/abalone_file.toml
-powerup_vdd_first powerup_vddao_first --corner slow,fast``) on commit 37668f6, with
-the extracted read decoder and the rest of the macro as schematic, and with
-trapezoidal integration and a 100 ps largest step.
+The figures come from the runs of ``make powerup`` (``signoff sim
+signoff/abalone_file.toml`` of both benches at slow and fast, here one bench and
+corner at a time) on commit 49c8d38, with the extracted read decoder and the rest of
+the macro as schematic, and with trapezoidal integration and a 100 ps largest step.
 
 .. list-table::
    :header-rows: 1
@@ -41,42 +41,44 @@ trapezoidal integration and a 100 ps largest step.
    * - VDD
      - slow
      - 0
-     - 0.135
+     - 0.134
      - 0.045
-     - 0.646
-     - 1.607
+     - 0.651
+     - 1.588
    * - VDD
      - fast
      - 1
-     - 0.204
+     - 0.213
      - 0.177
-     - 0.611
-     - 1.905
+     - 0.652
+     - 1.954
    * - VDDAO
      - slow
      - 0
      - 0.067
      - 0.021
-     - 0.086
-     - 1.607
+     - 0.087
+     - 1.588
    * - VDDAO
      - fast
      - 0
      - 0.071
      - 0.019
-     - 0.080
-     - 1.904
+     - 0.081
+     - 1.954
 
 Notes
 -----
 
-- With VDD first at fast, all 16 read wordlines reached 0.20 V, 0.204 V at the
-  highest, 19.1 ns into the run, while VDDP passed 0.94 V behind the headers and
-  VDDAO was still at 0 V. That is the one failure. No cell holds data before VDDAO
-  rises, and no cell changed state afterwards, but the run misses the 0.2 V that we
-  hold every wordline to, and it stays listed in ``signoff/pending``. With the
-  decoder's schematic the same run gave 0.138 V. Gear integration gave 0.203 V on
-  commit 302c489.
+- With VDD first at fast, all 16 read wordlines passed 0.20 V, 0.213 V at the
+  highest, 19.1 ns into the run, while VDDP rose behind the headers and VDDAO was
+  still at 0 V. That is the one failure. No cell holds data before VDDAO rises, and
+  no cell changed state afterwards, but the run misses the 0.2 V that we hold every
+  wordline to, and it stays listed in ``signoff/pending``. On commit 37668f6 the same
+  run gave 0.204 V. The row gates' pull-ups on the predecode lines went to minimum
+  width for active power in 49c8d38 (``doc/failures.rst``), and they hold wl_n up a
+  little less while every node rides at half of VDDP. With the decoder's schematic
+  the run gave 0.138 V. Gear integration gave 0.203 V on commit 302c489.
 - A copy of that bench with the row enable path probed (``signoff sim`` at fast on
   commit 699f0ff, whose circuits are those of 37668f6) shows why. VDDP stays under
   0.25 V until VDD reaches 1.5 V, then rises to 1.5 V in about 4 ns. Through that

@@ -50,10 +50,9 @@ kit's cell SPICE. The model's row compares the real-number model with a transist
 read of the whole circuit at the same corner, the logic rows run the model and the
 sequencer RTL in Icarus, and the flow rows come from the routed sequencer.
 
-The **CI run** made them: `.ci/run` on a clean clone of commit 5b01202 with an empty
-HOME, on 8 cores. Its `signoff run signoff/abalone_file.toml` ended in
-`SIGNOFF OPEN` and its `signoff run signoff/read_decoder.toml` in `SIGNOFF PASS`,
-and the runs of commits 427a0c5 and bc8db97 gave the same verdicts and figures.
+The **CI run** made them: `.ci/run` on a clean clone of commit 49c8d38 with an empty
+HOME, on 8 cores. Its `signoff run signoff/abalone_file.toml` and its
+`signoff run signoff/read_decoder.toml` both ended in `SIGNOFF PASS`.
 Every whole-circuit bench runs with trapezoidal integration and a 100 ps largest
 step, and checks all 256 cells' final states against the contents that its sequence
 implies. All 24 whole-circuit runs, the model's five transistor reads among them,
@@ -65,21 +64,21 @@ corner with its margin.
 | row | corners | worst figure | limit | netlist | status |
 |---|---|---|---|---|---|
 | function_typical | tt | 0 wrong bits | 0 | extracted decoder | met |
-| read_access | tt, slow, fast, sf, fs | 2.191 ns at slow | at most 4.0 ns | extracted decoder | met |
+| read_access | tt, slow, fast, sf, fs | 2.153 ns at slow | at most 4.0 ns | extracted decoder | met |
 | march | tt, slow, fast, sf, fs | 0 wrong bits | 0 | extracted decoder | met |
-| wake_up | tt, slow, fast, sf, fs | 21.72 ns at slow | at most 30 ns | extracted decoder | met |
-| powerdown_current | fast | 0.047 uA | at most 1.5 uA | extracted decoder | met |
+| wake_up | tt, slow, fast, sf, fs | 21.69 ns at slow | at most 30 ns | extracted decoder | met |
+| powerdown_current | fast | 0.046 uA | at most 1.5 uA | extracted decoder | met |
 | write_margin | slow, 100 samples | 388.6 mV | at least 150 mV | schematic cell | met |
 | hold_margin | fast at 1.62 V, 100 samples | 568.0 mV | at least 350 mV | schematic cell | met |
-| active_power | tt | 0.863 mW | at most 0.8 mW | extracted decoder | missed, listed |
-| read_access_stretch | tt | 1.456 ns | at most 2.5 ns | extracted decoder | met |
+| active_power | tt | 0.783 mW | at most 0.8 mW | extracted decoder | met |
+| read_access_stretch | tt | 1.426 ns | at most 2.5 ns | extracted decoder | met |
 | march_150 | tt | 0 wrong bits | 0 | extracted decoder | met |
-| read_wordline_delay | tt, slow, fast | 0.746 ns at slow | at most 0.8 ns | extracted decoder | met |
+| read_wordline_delay | tt, slow, fast | 0.714 ns at slow | at most 0.8 ns | extracted decoder | met |
 | sequencer_sequence | tt, slow, fast | 0 wrong levels | 0 | kit cells | met |
 | cell_leakage | fast | 0.104 nA | at most 3.1 nA | schematic cell | met |
-| replica_margin | tt, 30 samples | 187.7 ps | at least 10 ps | extracted decoder | met |
-| unselected_read_wordline | tt, 30 samples | 2.34 mV | at most 200 mV | extracted decoder | met |
-| model_agreement | tt, slow, fast, sf, fs | 4.05% at sf | at most 15% | model against extracted decoder | met |
+| replica_margin | tt, 30 samples | 185.6 ps | at least 10 ps | extracted decoder | met |
+| unselected_read_wordline | tt, 30 samples | 1.90 mV | at most 200 mV | extracted decoder | met |
+| model_agreement | tt, slow, fast, sf, fs | 4.38% at sf | at most 15% | model against extracted decoder | met |
 | logic_bench | none | 0 failures | 0 | model and sequencer RTL | met |
 | logic_reset | none | 0 unknowns | 0 | model and sequencer RTL | met |
 | flow_violations | none | 0 | 0 | routed sequencer | met |
@@ -88,44 +87,45 @@ corner with its margin.
 | sequencer_leakage | fast Liberty | 374.44 nW | reported only | routed sequencer | stretch |
 
 read_wordline_delay belongs to `signoff/read_decoder.toml`, which also found no DRC
-error in Magic or KLayout and an LVS match in netgen, and gave 0.517 ns at tt and
-0.411 ns at fast (`doc/layout.rst`). The planted faults are all caught.
+error in Magic or KLayout and an LVS match in netgen, and gave 0.494 ns at tt and
+0.392 ns at fast (`doc/layout.rst`). The planted faults are all caught.
 
 | fault | slip | caught by |
 |---|---|---|
 | bitcell_short_pullup | one bitcell pull-up at minimum length | cell_leakage, 3.73 nA |
-| header_bank_narrow | strong header bank 16 um wide for 160 um | model_agreement, 16.4 to 25.0% |
+| header_bank_narrow | strong header bank 16 um wide for 160 um | model_agreement, 15.7 to 23.4% |
 | sequencer_clamp_early | clamps and GUARD released at the edge that turns the strong headers on | logic_bench, 16 failures |
 | row_stack_narrow | drawn row NAND stack 1.46 um for 1.64 um | LVS of rdecoder |
 
-Active power is over its limit. The drawn decoder's lines, WLEN, ph and pre_n carry
-three to six times the estimated wire, and six predecode lines discharge in every
-read. Random reads and writes drew 0.804 mW and reads of all-ones words with writes
-alternating 0x0000 and 0xFFFF 0.863 mW, against 0.761 mW for the worse case on the
-schematic. The three attempts are in `doc/failures.rst`, and the row stands in
-`signoff/pending`. The model's block runs show that a cycle with no access already
-draws 4.56 pJ at tt, 0.46 mW at 100 MHz, in the clocks, flops, latches and both
-predecoders.
+Active power holds with 17 uW to spare. Random reads and writes drew 0.739 mW and
+reads of all-ones words with writes alternating 0x0000 and 0xFFFF 0.783 mW at tt.
+The drawn decoder's wires had taken the second case over the limit, and three
+attempts on the decoder alone left it at 0.863 mW. The fourth
+(`doc/failures.rst`) stopped the write drivers fighting their own pull-ups, skewed
+the read decoder's line buffers and drivers and thinned its row gate pull-ups, left
+the write decoder one replica line and moved the read precharge after the read
+wordline's fall. Two of those were faults found on the way, a crowbar in every
+flipping write column and bitline precharge into open read stacks.
 
 ### Figures at each corner
 
 | corner | read access (ns) | model read access (ns) | wake-up (ns) | VDDP at release (mV) | VDDP lowest while asleep (mV) | GUARD after its edge (ns) | RD highest from release to first read (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.456 | 1.404 | 21.03 | -9.2 | -15.5 | 0.84 | 3.5 |
-| slow | 2.191 | 2.122 | 21.72 | -7.1 | -12.9 | 1.39 | 3.2 |
-| fast | 1.107 | 1.083 | 20.70 | -11.1 | -17.7 | 0.65 | 3.3 |
-| sf | 1.835 | 1.749 | 21.38 | -7.0 | -12.8 | 1.23 | 2.8 |
-| fs | 1.850 | 1.796 | 21.41 | -8.5 | -13.9 | 1.01 | 4.2 |
+| tt | 1.426 | 1.382 | 21.00 | -9.2 | -15.5 | 0.84 | 2.8 |
+| slow | 2.153 | 2.088 | 21.69 | -7.2 | -12.9 | 1.40 | 3.3 |
+| fast | 1.105 | 1.058 | 20.68 | -11.0 | -17.7 | 0.65 | 3.3 |
+| sf | 1.810 | 1.732 | 21.35 | -7.1 | -12.9 | 1.24 | 2.6 |
+| fs | 1.811 | 1.762 | 21.36 | -8.5 | -13.9 | 1.01 | 4.0 |
 
 All from the CI run. The model's transistor reference, a shorter read of the same
-words, gave 1.445, 2.184, 1.106, 1.823 and 1.836 ns. RD stays below 5 mV from GUARD's fall to the release and from
+words, gave 1.424, 2.148, 1.084, 1.811 and 1.803 ns. RD stays below 5 mV from GUARD's fall to the release and from
 the release to the first read at every corner. VDDP sits up to 18 mV below VSS
 while the headers are off and the bleeder is on. We have not traced the cause, and
 at that level no junction of the periphery conducts noticeably.
 
 In the powerdown run at fast, with every address and data pin held high, VDD drew
-0.009 uA, VDDAO 0.032 uA and the pins about 0.006 uA, with VDDP at 0.16 V. A mixed
-pin pattern gave 0.035 uA in all. The cell margin runs gave write margins from
+0.009 uA, VDDAO 0.032 uA and the pins about 0.005 uA, with VDDP at 0.17 V. A mixed
+pin pattern gave 0.036 uA in all. The cell margin runs gave write margins from
 388.6 to 625.0 mV at slow and hold margins from 568.0 to 634.9 mV at fast and
 1.62 V.
 
@@ -137,18 +137,18 @@ These run outside CI, and their notes name their runs.
   (`doc/step_study.rst`). On commit 302c489, trapezoidal integration with 100 ps
   read 0.93 to 1.97% slow at the five corners and kept every cell.
 - `make crossings` runs each block's shortest bench at six crossings of the supply,
-  temperature and parasitic ranges (`doc/corners.rst`). On commit 37668f6 all 42
+  temperature and parasitic ranges (`doc/corners.rst`). On commit 49c8d38 all 42
   runs met their rows.
 - `make powerup` ramps the rails in either order at slow and fast
-  (`doc/powerup.rst`). On commit 37668f6 no cell changed state and READY rose with
+  (`doc/powerup.rst`). On commit 49c8d38 no cell changed state and READY rose with
   VDDP above 95% of VDD in all four runs, but with VDD first at fast the read
-  wordlines reached 0.204 V while VDDAO was still at 0 V, over the 0.2 V that the
+  wordlines reached 0.213 V while VDDAO was still at 0 V, over the 0.2 V that the
   run allows. That miss is listed in `signoff/pending`.
 - `make layout_plot` draws `doc/rdecoder_layout.png` from the GDS
   (`doc/layout.rst`).
 - `make datasheet_waves` runs the model's reference read and the wake-up bench at tt
   with their waveforms written out, and the reset-in-flight bench. On commit
-  5b01202 all three ended with no failure, and `make datasheet_plots` drew the
+  49c8d38 all three ended with no failure, and `make datasheet_plots` drew the
   datasheet's curves from them and from the CI run's `values.csv`.
 
 ### Sequencer flow
@@ -172,7 +172,7 @@ adds no port buffers.
   and the router's DRC report and antenna check.
 
 The figures below come from the routed sequencer of the stock flow, in the CI run of
-commit 5b01202, where the flow bench took 62 s. In a run by hand it used two cores,
+commit 49c8d38, where the flow bench took 53 s. In a run by hand it used two cores,
 and openroad peaked at 0.6 GB.
 
 | figure | value | limit |
@@ -192,41 +192,34 @@ slow (`doc/failures.rst`).
 
 ### Run time
 
-The last CI run, of commit bc8db97, took 29.8 minutes on 8 cores and 153
-core-minutes (9,002 s user and 154 s system time of `/usr/bin/time`), with nothing
-else running. It gave every row's figure of the 5b01202 run to the last printed
-digit, and caught the same faults. Since 5b01202 the model's block deck takes its
-periphery from the top level's own netlist functions, which adds the top level's
-10 fF of wire on READY, and checks its 46 cells' final states, and CI runs seven
-whole-circuit runs at once. The model's energies moved in the fourth digit and its
-stage delays not at all.
-
-`.ci/run` picked seven runs at once for the whole-circuit configuration from the
-23.4 GB available, since one whole-circuit run peaks at 2,953 MiB (3.02 GB), and ran
-the read decoder's configuration on the eighth core beside it. At the fullest the
-machine had 21.6 GB in use and 2.5 GB still available. The whole-circuit
-configuration's rows took 24.8 minutes and its three planted faults 4.8 minutes
+The CI run of commit 49c8d38 took 29.2 minutes on 8 cores and 144 core-minutes
+(8,478 s user and 154 s system time of `/usr/bin/time`), with nothing else running,
+and one whole-circuit run peaked at 2,940 MiB (3.01 GB). `.ci/run` picked seven runs
+at once for the whole-circuit configuration from the 23.5 GB available and ran the
+read decoder's configuration on the eighth core beside it. The whole-circuit
+configuration's rows took 24.1 minutes and its three planted faults 5.1 minutes
 after them, most of that in the model bench's five corners again under
-`header_bank_narrow`. The run of 427a0c5 had taken 29.3 minutes and 149
-core-minutes, and the run of 5b01202, with six runs at once, 32.0 minutes and 146.
-The margin under 30 minutes is small. At 153 core-minutes two cores would need
-about 77 minutes, inside CI's two hours. We have not run it on two cores.
+`header_bank_narrow`. We did not record the machine's memory in use this time. The
+runs of commits 427a0c5 and bc8db97, with the same settings, took 29.3 and 29.8
+minutes and peaked at 21.7 GB in use. The margin under 30 minutes is small. At 144
+core-minutes two cores would need about 72 minutes, inside CI's two hours. We have
+not run it on two cores.
 
-| bench | simulated time (ns) | wall time of one run in the CI run of 427a0c5 (s) | corners in CI |
+| bench | simulated time (ns) | wall time of one run in the CI run of 49c8d38 (s) | corners in CI |
 |---|---|---|---|
-| march | 765 | 705 to 775 | tt, slow, fast, sf, fs |
-| march150 | 512 | 537 | tt |
-| power | 545 | 459 | tt |
-| wakeup | 225 | 191 to 213 | tt, slow, fast, sf, fs |
-| read_access | 165 | 159 to 183 | tt, slow, fast, sf, fs |
-| powerdown | 305 | 161 | fast |
-| smoke | 145 | 125 | tt |
-| model | 75 of blocks, 85 of the whole circuit | 95 to 114 | tt, slow, fast, sf, fs |
-| flow | the stock flow | 51 | none |
-| sequencer_block | 415, sequencer alone | 38 to 39 | tt, slow, fast |
+| march | 765 | 664 to 735 | tt, slow, fast, sf, fs |
+| march150 | 512 | 563 | tt |
+| power | 545 | 480 | tt |
+| wakeup | 225 | 182 to 198 | tt, slow, fast, sf, fs |
+| read_access | 165 | 152 to 165 | tt, slow, fast, sf, fs |
+| powerdown | 305 | 158 | fast |
+| smoke | 145 | 130 | tt |
+| model | 75 of blocks, 85 of the whole circuit | 105 to 111 | tt, slow, fast, sf, fs |
+| flow | the stock flow | 53 | none |
+| sequencer_block | 415, sequencer alone | 39 to 40 | tt, slow, fast |
 
 `signoff run` starts the benches in the order of the specification's rows, so the
-stretch row's march150 starts 15.6 minutes in and sets the end of the rows.
+stretch row's march150 starts 14.6 minutes in and sets the end of the rows.
 
 ## Ports
 
