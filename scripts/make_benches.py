@@ -719,10 +719,9 @@ def model_blocks():
               f"rclamp clamp_source clamp {SOURCE_OHMS}", ""]
     lines += make_netlists.front_end(ground="0")
     lines += ["* ARRAY SLICE"]
-    for row in range(WORDS):
-        for bit in bits:
-            if row in BLOCK_ROWS or bit == 0:
-                lines.append(f"xcell_{row}_{bit} wwl{row} wbl{bit} wblb{bit} rwl{row} rbl{bit} vddao 0 bitcell")
+    slice_cells = [(row, bit) for row in range(WORDS) for bit in bits if row in BLOCK_ROWS or bit == 0]
+    for row, bit in slice_cells:
+        lines.append(f"xcell_{row}_{bit} wwl{row} wbl{bit} wblb{bit} rwl{row} rbl{bit} vddao 0 bitcell")
     lines += ["", "* BITLINE WIRE AND MISSING CELLS"]
     for bit in bits:
         extra = 0.0 if bit == 0 else MISSING_CELL_CAP_FF
@@ -737,15 +736,13 @@ def model_blocks():
     lines += make_netlists.control_wire(ground="0")
     lines += ["", "* START"]
     column = initial_contents()
-    slice_cells = [(row, bit) for row in range(WORDS) for bit in bits if row in BLOCK_ROWS or bit == 0]
-    for row, bit in slice_cells:
-        one = row not in BLOCK_ROWS and (column[row] >> bit) & 1
+    start = {(row, bit): int(row not in BLOCK_ROWS and (column[row] >> bit) & 1) for row, bit in slice_cells}
+    for (row, bit), one in start.items():
         q, qb = ("{vddao}", "0") if one else ("0", "{vddao}")
         lines.append(f".ic v(xcell_{row}_{bit}.q)={q} v(xcell_{row}_{bit}.qb)={qb}")
 
     # Row 0 ends all ones from the timed write, and every other cell as it started.
-    final = {(row, bit): int(row == 0 or (row not in BLOCK_ROWS and (column[row] >> bit) & 1))
-             for row, bit in slice_cells}
+    final = {(row, bit): 1 if row == 0 else one for (row, bit), one in start.items()}
     nets = ["vddp", "clk", "rph", "sle", "xrdecoder.wlen", "rwl0", "rwl15"]
     nets += [f"xrdecoder.p{group}{i}" for group in "ab" for i in range(4)]
     nets += [f"rd{b}" for b in bits]
