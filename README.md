@@ -199,11 +199,17 @@ at once for the whole-circuit configuration from the 23.5 GB available and ran t
 read decoder's configuration on the eighth core beside it. The whole-circuit
 configuration's rows took 24.1 minutes and its three planted faults 5.1 minutes
 after them, most of that in the model bench's five corners again under
-`header_bank_narrow`. We did not record the machine's memory in use this time. The
-runs of commits 427a0c5 and bc8db97, with the same settings, took 29.3 and 29.8
-minutes and peaked at 21.7 GB in use. The margin under 30 minutes is small. At 144
-core-minutes two cores would need about 72 minutes, inside CI's two hours. We have
-not run it on two cores.
+`header_bank_narrow`.
+
+The CI run of commit 9b2c293, whose circuits and benches are those of 49c8d38, gave
+the same verdicts and every figure to the last printed digit. It took 30.4 minutes
+and 150 core-minutes (8,836 s user and 154 s system), with the rows at 25.2 minutes
+and the faults at 5.2. One run again peaked at 3.01 GB, and the machine came down to
+2.6 GB available at the fullest. The runs of 427a0c5 and bc8db97, with the same
+settings, took 29.3 and 29.8 minutes. CI sits at the 30-minute aim, over it by
+26 seconds in the last run, and `signoff/pending` lists that. At 150 core-minutes
+two cores would need about 75 minutes, inside CI's two hours. We have not run it on
+two cores.
 
 | bench | simulated time (ns) | wall time of one run in the CI run of 49c8d38 (s) | corners in CI |
 |---|---|---|---|
