@@ -722,12 +722,15 @@ def model_blocks():
     slice_cells = [(row, bit) for row in range(WORDS) for bit in bits if row in BLOCK_ROWS or bit == 0]
     for row, bit in slice_cells:
         lines.append(f"xcell_{row}_{bit} wwl{row} wbl{bit} wblb{bit} rwl{row} rbl{bit} vddao 0 bitcell")
+    lines += ["", "* REPLICA COLUMN"]
+    lines += [f"xreplica_{row} rwl{row} rbl_replica vddao 0 replica_stack" for row in range(WORDS)]
     lines += ["", "* BITLINE WIRE AND MISSING CELLS"]
     for bit in bits:
         extra = 0.0 if bit == 0 else MISSING_CELL_CAP_FF
         for line, wire in (("wbl", make_netlists.WRITE_BITLINE_FF), ("wblb", make_netlists.WRITE_BITLINE_FF),
                            ("rbl", make_netlists.READ_BITLINE_FF)):
             lines.append(f"cw_{line}{bit} {line}{bit} 0 {wire + extra:.1f}f")
+    lines.append(f"cw_rbl_replica rbl_replica 0 {make_netlists.READ_BITLINE_FF:.1f}f")
     lines += ["", "* WORDLINE WIRE"]
     for row in range(WORDS):
         lines += [f"cw_{line}{row} {line}{row} 0 {make_netlists.WORDLINE_FF:.1f}f" for line in ("wwl", "rwl")]

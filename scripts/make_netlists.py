@@ -30,24 +30,32 @@ def names(prefix, count):
 
 def array_netlist():
     ports = (names("wwl", WORDS) + names("rwl", WORDS) + names("wbl", BITS)
-             + names("wblb", BITS) + names("rbl", BITS) + ["vddao", "vss"])
+             + names("wblb", BITS) + names("rbl", BITS) + ["rbl_replica", "vddao", "vss"])
     lines = [GENERATED, f".subckt array {' '.join(ports)}", ""]
     lines.append("* CELLS")
     for row in range(WORDS):
         for bit in range(BITS):
             lines.append(f"xcell_{row}_{bit} wwl{row} wbl{bit} wblb{bit} rwl{row} rbl{bit} "
                          f"vddao vss bitcell")
-    lines += ["", "* BITLINE WIRE"]
+    lines += ["", "* REPLICA COLUMN", "* The replica's read stacks sit at the far end of the read wordlines."]
+    for row in range(WORDS):
+        lines.append(f"xreplica_{row} rwl{row} rbl_replica vddao vss replica_stack")
+    lines.append(".ends array")
+    return "\n".join(lines) + "\n"
+
+
+def array_wire():
+    lines = ["* ARRAY WIRE ESTIMATES"]
     for bit in range(BITS):
         lines.append(f"cw_wbl{bit} wbl{bit} vss {WRITE_BITLINE_FF}f")
         lines.append(f"cw_wblb{bit} wblb{bit} vss {WRITE_BITLINE_FF}f")
         lines.append(f"cw_rbl{bit} rbl{bit} vss {READ_BITLINE_FF}f")
-    lines += ["", "* WORDLINE WIRE"]
+    lines.append(f"cw_rbl_replica rbl_replica vss {READ_BITLINE_FF}f")
     for row in range(WORDS):
         lines.append(f"cw_wwl{row} wwl{row} vss {WORDLINE_FF}f")
         lines.append(f"cw_rwl{row} rwl{row} vss {WORDLINE_FF}f")
-    lines.append(".ends array")
-    return "\n".join(lines) + "\n"
+    lines.append("")
+    return lines
 
 
 def literal_ports(prefix):
@@ -86,7 +94,7 @@ def front_end(ground="vss"):
 
 def columns(ground="vss"):
     """The replica column and each bit's write driver, precharge and sense, and RD clamp."""
-    lines = ["* COLUMNS", f"xreplica {' '.join(names('rwl', WORDS))} rpre_n rdone vddp {ground} replica_column"]
+    lines = ["* COLUMNS", f"xreplica rbl_replica rpre_n rdone vddp {ground} replica_sense"]
     for bit in range(BITS):
         lines.append(f"xwrite{bit} d{bit} db{bit} wde wbl{bit} wblb{bit} vddp {ground} write_driver")
         lines.append(f"xsense{bit} rbl{bit} rpre_n sle sleb guard rd{bit} vddp {ground} precharge_sense")
@@ -120,9 +128,10 @@ def top_netlist():
 
     lines += front_end()
     lines.append("* ARRAY")
-    bitlines = " ".join(names("wbl", BITS) + names("wblb", BITS) + names("rbl", BITS))
+    bitlines = " ".join(names("wbl", BITS) + names("wblb", BITS) + names("rbl", BITS) + ["rbl_replica"])
     lines.append(f"xarray {' '.join(names('wwl', WORDS))} {' '.join(names('rwl', WORDS))} {bitlines} vddao vss array")
     lines.append("")
+    lines += array_wire()
     lines += columns()
     lines += control_wire()
     lines.append("* RAIL WIRE")
