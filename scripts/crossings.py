@@ -19,8 +19,12 @@ NOTE = "doc/corners.rst"
 
 # BENCHES
 # Listed longest first, so that a whole-circuit run never starts last and runs alone.
-BENCHES = ["read_access", "smoke", "decoder_mismatch", "cell_margin", "decoder_block", "sequencer_block", "cell_leakage"]
+BENCHES = ["march", "read_access", "smoke", "decoder_mismatch", "cell_margin", "decoder_block", "sequencer_block", "cell_leakage"]
 SAMPLED = {"decoder_mismatch", "cell_margin"}
+
+# The march runs only where the two rails part, since elsewhere read_access and smoke reach the same paths.
+SPLIT_RAILS = ("ss_supply_low_always_on_high", "ss_supply_high_always_on_low")
+ONLY_AT = {"march": SPLIT_RAILS}
 WHOLE_CIRCUIT_GB = 3.0
 
 # LOG PATTERNS
@@ -111,6 +115,10 @@ def limit_text(row):
 
 def crossings(config):
     return {corner["name"]: corner for corner in tomllib.loads((ROOT / config).read_text()).get("corner", [])}
+
+
+def planned(bench, name):
+    return name in ONLY_AT.get(bench, (name,))
 
 
 def commit(note):
@@ -228,19 +236,21 @@ def note(results, corners, benches, rows):
     by_run = {(result["bench"], result["crossing"]): result for result in results}
     lines = heading("Crossings of the specified ranges", "=")
     lines += [
-        "The register file is specified from 1.62 to 1.98 V and from -20 to 85 C, with the always-on",
-        "rail at the supply. CI runs the specification's rows at tt, slow, fast, sf and fs, where the",
-        "slow and fast corners pair their process with the matching end of both ranges and of the",
-        "parasitics. The crossings below pair an extreme process with the other end of one range, or",
-        "with the opposite parasitics. We run each block's shortest bench once at each of them, outside",
-        "CI, with ``make crossings``.",
+        "The register file is specified from 1.62 to 1.98 V and from -20 to 85 C on each of its two",
+        "supplies, which may come from separate regulators. CI runs the specification's rows at tt, slow,",
+        "fast, sf and fs, with the always-on rail at the supply, where the slow and fast corners pair",
+        "their process with the matching end of both ranges and of the parasitics. The crossings below",
+        "pair an extreme process with the other end of one range, with the opposite parasitics, or with",
+        "the two supplies at opposite ends. We run each block's shortest bench once at each of them,",
+        "outside CI, with ``make crossings``, and the march too where the supplies part.",
         "",
     ]
 
     # Crossing table
     lines += heading("Crossings", "-")
-    lines += table(["Crossing", "Process", "Supply (V)", "Temperature (C)", "Res and cap"],
-                   [[f"``{name}``", corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}", corner.get("res", "typ")]
+    lines += table(["Crossing", "Process", "Supply (V)", "Always-on rail (V)", "Temperature (C)", "Res and cap"],
+                   [[f"``{name}``", corner["process"], f"{corner['vdd']:g}", f"{corner.get('params', {}).get('vddao', corner['vdd']):g}",
+                     f"{corner['temp']:g}", corner.get("res", "typ")]
                     for name, corner in corners.items()])
     lines += [
         "The first four keep typical res and cap, as sf and fs do. The res and cap corners move only the",
@@ -266,7 +276,7 @@ def note(results, corners, benches, rows):
     ]
     body = []
     for bench in benches:
-        done = [by_run[bench, name] for name in names if by_run[bench, name]["record"]]
+        done = [by_run[bench, name] for name in names if planned(bench, name) and by_run[bench, name]["record"]]
         if not done:
             body.append([bench, "not run", "none", "none", "none"])
             continue
@@ -290,13 +300,16 @@ def note(results, corners, benches, rows):
     ]
     for bench in benches:
         lines += heading(bench, "~")
-        figures = list(dict.fromkeys(figure for name in names for figure in by_run[bench, name]["figures"]))
+        figures = list(dict.fromkeys(figure for name in names if planned(bench, name)
+                                     for figure in by_run[bench, name]["figures"]))
         body = []
         for figure in figures or ["(no figure)"]:
             cells = []
             for name in names:
-                result = by_run[bench, name]
-                if not result["record"]:
+                result = by_run.get((bench, name))
+                if not result:
+                    cells.append("not planned")
+                elif not result["record"]:
                     cells.append("not run")
                 elif result["failures"]:
                     cells.append("failed")
@@ -319,6 +332,9 @@ def note(results, corners, benches, rows):
             limits = rows.get(row, {})
             cells = []
             for name in names:
+                if not planned(bench, name):
+                    cells.append("not planned")
+                    continue
                 values = by_run[bench, name]["rows"].get(row, [])
                 if not values:
                     cells.append("not run" if not by_run[bench, name]["record"] else "failed")
@@ -368,7 +384,7 @@ def main(argv=None):
     # Runs
     if not args.collect:
         chosen = [(bench, name) for bench in BENCHES if bench in (args.bench or BENCHES)
-                  for name in corners if name in (args.crossing or corners)]
+                  for name in corners if name in (args.crossing or corners) and planned(bench, name)]
         revision = commit(args.note)
         print(f"{len(chosen)} runs, {args.jobs} at once, on {revision}", flush=True)
         with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
@@ -379,7 +395,7 @@ def main(argv=None):
                 print(f"{bench} at {name}: exit {code} after {seconds:.0f} s", flush=True)
 
     # Note
-    results = [collect(out, bench, name, rows) for bench in BENCHES for name in corners]
+    results = [collect(out, bench, name, rows) for bench in BENCHES for name in corners if planned(bench, name)]
     (ROOT / args.note).write_text(note(results, corners, BENCHES, rows))
     failed = [result for result in results if result["failures"] or result["missed"]]
     for result in failed:
