@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/abalone_file.toml
 CORNER ?= tt
 
-.PHONY: all setup sequencer flow layout layout_plot datasheet_waves datasheet_plots netlists generated sizes test smoke sim signoff powerup step_study crossings clean
+.PHONY: all setup sequencer flow layout layout_plot array_plot datasheet_waves datasheet_plots netlists generated sizes test smoke sim signoff powerup step_study crossings clean
 
 all: sequencer layout
 
@@ -26,12 +26,25 @@ flow: sequencer
 build/gds/rdecoder.gds: layout/rdecoder.py
 	$(PYTHON) layout/rdecoder.py --out $@
 
-layout: build/gds/rdecoder.gds
+# ARRAY LAYOUT
+# The array script takes its layers and helpers from the decoder's.
+build/gds/array.gds: layout/array.py layout/rdecoder.py
+	$(PYTHON) layout/array.py --out $@
+
+# DECODER AND ARRAY ABUTTED
+build/gds/read_core.gds: layout/read_core.py build/gds/rdecoder.gds build/gds/array.gds
+	$(PYTHON) layout/read_core.py --out $@
+
+layout: build/gds/rdecoder.gds build/gds/array.gds build/gds/read_core.gds
 
 # The plot names the commit whose script drew it.
 layout_plot: layout
 	$(PYTHON) scripts/plot_layout.py build/gds/rdecoder.gds doc/rdecoder_layout.png \
 		--title "rdecoder drawn by layout/rdecoder.py at commit $$(git describe --always --dirty)"
+
+array_plot: build/gds/array.gds
+	$(PYTHON) scripts/plot_layout.py build/gds/array.gds doc/array_layout.png --cell array \
+		--title "array drawn by layout/array.py at commit $$(git describe --always --dirty)"
 
 # GENERATED NETLISTS AND BENCHES
 netlists:

@@ -2,6 +2,7 @@ read decoder alone, decode time and unselected wordlines
 
 * SUPPLY AND SOURCES
 vsupply vddp 0 {vdd}
+vsupply_decoder decoder_supply 0 {vdd}
 vclock clock_source 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
 rclock clock_source clk 1k
 vclamp clamp_source 0 0
@@ -23,7 +24,7 @@ raddress3 address3_source address3_in 1k
 
 .control
 set num_threads=1
-save clk ph pre_n xdut.wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 xdut.pa0 xdut.pa1 xdut.pa2 xdut.pa3 xdut.pb0 xdut.pb1 xdut.pb2 xdut.pb3
+save clk ph pre_n vsupply_decoder#branch decoder_supply xdut.wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 xdut.pa0 xdut.pa1 xdut.pa2 xdut.pa3 xdut.pb0 xdut.pb1 xdut.pb2 xdut.pb3
 tran 2p 51n
 let half = 0.5*vecmax(v(ph))
 let failures = 0
@@ -259,6 +260,16 @@ if idle_wlen lt -0.5
   let failures = failures + 1
 end
 
+* ENERGY PER READ
+* Reads 1 to 3 only, since the first cycle starts from the operating point. The decoder's
+* inputs are charged by the fixture and are not counted.
+let charge = 0
+meas tran charge integ i(vsupply_decoder) from=11n to=41n
+if charge ge 0
+  let failures = failures + 1
+end
+let read_energy = -charge*vecmax(v(decoder_supply))/3
+
 * FIGURES
 * A failed measure turns every figure into 9999, or the margin into -9999 ns, so no limit can pass it.
 if failures gt 0
@@ -271,6 +282,7 @@ if failures gt 0
   let margin = -9999e-9
   let glitch = 9999
   let idle_wlen = 9999
+  let read_energy = 9999e-12
 end
 let value = decode*1e9
 echo "decode_ns = $&value"
@@ -290,6 +302,8 @@ echo "glitch_v = $&glitch"
 let value = glitch/vecmax(v(ph))
 echo "glitch_fraction = $&value"
 echo "idle_wlen_v = $&idle_wlen"
+let value = read_energy*1e12
+echo "read_energy_pj = $&value"
 echo "measure_failures = $&failures"
 .endc
 .end

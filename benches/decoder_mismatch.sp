@@ -2,6 +2,7 @@ read decoder under mismatch, replica margin and unselected wordlines
 
 * SUPPLY AND SOURCES
 vsupply vddp 0 {vdd}
+vsupply_decoder decoder_supply 0 {vdd}
 vclock clock_source 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
 rclock clock_source clk 1k
 vclamp clamp_source 0 0

@@ -106,13 +106,13 @@ xdn_replica replica_out replica_buffer vss vss sky130_fd_pr__nfet_01v8 w=2.72 l=
 xdp_replica replica_out replica_buffer vddp vddp sky130_fd_pr__pfet_01v8 w=2.72 l=0.15 ad=0.789 as=0.789 pd=6.02 ps=6.02 $ as in the lines
 
 * REPLICA LOAD
-xload_n0 vss replica_out vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=0.15 ad=0.476 as=0.476 pd=3.86 ps=3.86 $ gate of one row_nand3 input
+xload_n0 vss replica_out vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ gate of one row_nand3 input
 xload_p0 vddp replica_out vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ gate of one row_nand3 input
-xload_n1 vss replica_out vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=0.15 ad=0.476 as=0.476 pd=3.86 ps=3.86 $ as above
+xload_n1 vss replica_out vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ as above
 xload_p1 vddp replica_out vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as above
-xload_n2 vss replica_out vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=0.15 ad=0.476 as=0.476 pd=3.86 ps=3.86 $ as above
+xload_n2 vss replica_out vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ as above
 xload_p2 vddp replica_out vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as above
-xload_n3 vss replica_out vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=0.15 ad=0.476 as=0.476 pd=3.86 ps=3.86 $ as above
+xload_n3 vss replica_out vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ as above
 xload_p3 vddp replica_out vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as above
 
 * ROW ENABLE
@@ -131,14 +131,14 @@ xdp_wlen wlen wlen_n vddp vddp sky130_fd_pr__pfet_01v8 w=11.07 l=0.15 ad=3.207 a
 .subckt row_driver pa pb wlen wl vddp vss
 
 * ROW GATE
-xn_wlen wl_n wlen mid2 vss sky130_fd_pr__nfet_01v8 w=1.64 l=0.15 ad=0.476 as=0.344 pd=3.86 ps=0.42 $ row_nand3 size 1.30, wlen arrives last so it sits at the top
-xn_pb mid2 pb mid1 vss sky130_fd_pr__nfet_01v8 w=1.64 l=0.15 ad=0 as=0.344 pd=0 ps=0.42 $ row_nand3
-xn_pa mid1 pa vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=0.15 ad=0 as=0.476 pd=0 ps=3.86 $ row_nand3
+xn_wlen wl_n wlen mid2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.265 pd=3.1 ps=0.42 $ row_nand3 stack at the unit width, a fifth under its logical-effort size, which saves 0.09 pJ a read on WLEN and the lines for 18 ps at slow. wlen arrives last, so it sits at the top
+xn_pb mid2 pb mid1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0 as=0.265 pd=0 ps=0.42 $ row_nand3
+xn_pa mid1 pa vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0 as=0.365 pd=0 ps=3.1 $ row_nand3
 xp_wlen wl_n wlen vddp vddp sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.316 as=0.316 pd=2.76 ps=2.76 $ row_nand3, releases the wordline ahead of the bitline precharge
 xp_pb wl_n pb vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ row_nand3 at minimum, it only holds wl_n high in unselected rows and loads a line
 xp_pa wl_n pa vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xp_pb
 
 * WORDLINE DRIVER
-xn_wl wl wl_n vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=0.15 ad=0.577 as=0.577 pd=4.56 ps=4.56 $ row_driver size 4.74, 16 um of access gates and 10 fF
+xn_wl wl wl_n vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=0.15 ad=0.577 as=0.577 pd=4.56 ps=4.56 $ row_driver size 4.74, 4% over its logical-effort size for 17 read access gates of 0.42 um and the extracted 21.8 fF of wordline
 xp_wl wl wl_n vddp vddp sky130_fd_pr__pfet_01v8 w=3.98 l=0.15 ad=1.158 as=1.158 pd=8.54 ps=8.54 $ row_driver
 .ends row_driver

@@ -39,6 +39,9 @@ RAIL = 0.24
 VIA_PAD = (0.32, 0.26)
 LINE_WIDTH = 0.26
 LINE_PITCH = 0.7
+# Only the wordlines come within this of the edge that the array abuts, and the array keeps
+# the same, so the VDDP and VDDAO wells keep their spacing and no rail meets the other's.
+EDGE_CLEARANCE = 0.7
 
 # STRIPS
 # Every strip draws its diffusion in one band with gate contacts below it, vss along its
@@ -180,9 +183,16 @@ class Strip:
 
     # FINISH
 
-    def finish(self, right=None, well_full_height=False):
-        """Draws implants, wells, rails and tracks, and returns the strip's width."""
-        width = snap((right if right is not None else self.x) + 0.4)
+    def finish(self, right=None, well_full_height=False, clearance=0.0):
+        """Draws implants, wells, rails and tracks, and returns the strip's width.
+
+        With a clearance, the strip's right edge lies that far beyond its last implant, the
+        rails stop that far short of it, and only tracks stretched to the edge reach it.
+        """
+        if clearance:
+            width = snap(self.x + IMPLANT_OVER_DIFF + clearance)
+        else:
+            width = snap((right if right is not None else self.x) + 0.4)
         low, high = DIFF_BOTTOM - 0.18, DIFF_BOTTOM + self.tallest + 0.18
 
         # implants, split halfway between pieces of other kinds
@@ -210,8 +220,8 @@ class Strip:
 
         # A shared rail sits on the cell edge, half in the mirrored neighbour.
         reach = RAIL if self.shared_rails else 0
-        box(self.cell, MET1, 0, -reach, width, RAIL)
-        box(self.cell, MET1, 0, self.height - RAIL, width, self.height + reach)
+        box(self.cell, MET1, 0, -reach, width - clearance, RAIL)
+        box(self.cell, MET1, 0, self.height - RAIL, width - clearance, self.height + reach)
         for net, (x0, x1) in self.spans.items():
             y = self.tracks[net]
             box(self.cell, MET1, x0 - 0.145, y - TRACK_WIDTH / 2, x1 + 0.145, y + TRACK_WIDTH / 2)
@@ -219,17 +229,31 @@ class Strip:
                 if other != net and self.tracks[other] == y and u0 < x1 + 0.43 and x0 < u1 + 0.43:
                     raise ValueError(f"{self.cell.name}: tracks {net} and {other} overlap")
         self.width = width
+        if clearance:
+            self.check_edge(width - clearance)
         return width
+
+    def check_edge(self, limit):
+        """Stops if anything but a met1 track passes limit."""
+        tracks = {round(self.tracks[net] - TRACK_WIDTH / 2, 3) for net in self.spans}
+        for polygon in self.cell.polygons:
+            (_, y0), (x1, _) = polygon.bounding_box()
+            if x1 > limit + 1e-6 and not ((polygon.layer, polygon.datatype) == MET1 and round(y0, 3) in tracks):
+                raise ValueError(f"{self.cell.name}: layer {polygon.layer}/{polygon.datatype} reaches x = {x1:.3f}, past {limit:.3f}")
 
 
 # CELLS
 
 def row_cell(bus):
-    """One row: the NAND3 row gate, the wordline driver and the wordline clamp."""
+    """One row: the NAND3 row gate, the wordline driver and the wordline clamp.
+
+    The wordline alone reaches the right edge, on met1 at the row's middle, where the
+    array's read wordline meets it.
+    """
     strip = Strip("row", ROW_HEIGHT, ROW_TALLEST, ROW_TRACKS, shared_rails=True)
     strip.x = bus
     strip.tap("n")
-    strip.device("n", 1.64, ["pa", "pb", "wlen"], ["vss", "mid1", "mid2", "wl_n"])  # row_nand3 stack
+    strip.device("n", 1.26, ["pa", "pb", "wlen"], ["vss", "mid1", "mid2", "wl_n"])  # row_nand3 stack
     strip.device("p", 1.09, ["wlen"], ["wl_n", "vddp"])  # row_nand3 pull-up that releases the wordline
     strip.device("p", 0.42, ["pb", "pa"], ["wl_n", "vddp", "wl_n"])  # row_nand3 pull-ups, minimum
     strip.device("p", 1.325, ["wl_n"] * 3, ["vddp", "wl", "vddp", "wl"])  # 3.98 um row_driver
@@ -237,8 +261,8 @@ def row_cell(bus):
     strip.device("n", 0.995, ["wl_n"] * 2, ["vss", "wl", "vss"])  # 1.99 um row_driver
     strip.device("n", 0.42, ["clamp"], ["wl", "vss"])  # wl_clamp
     strip.tap("n")
-    strip.extend("wl", snap(strip.x + 0.4) - 0.145)
-    strip.finish(well_full_height=True)
+    strip.extend("wl", snap(strip.x + IMPLANT_OVER_DIFF + EDGE_CLEARANCE) - 0.145)
+    strip.finish(well_full_height=True, clearance=EDGE_CLEARANCE)
     return strip
 
 
@@ -275,7 +299,7 @@ def enable_cell():
     strip.device("p", 0.42, ["rep"] * 4, ["vddp"] * 5)  # four row gate inputs of load
     strip.tap("p")
     strip.device("n", 2.765, ["wlen_n"] * 2, ["wlen", "vss", "wlen"])  # 5.53 um wlen_driver
-    strip.device("n", 1.64, ["rep"] * 4, ["vss"] * 5)  # four row gate inputs of load
+    strip.device("n", 1.26, ["rep"] * 4, ["vss"] * 5)  # four row gate inputs of load
     strip.tap("n")
     return strip
 

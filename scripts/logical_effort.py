@@ -17,15 +17,17 @@ UNIT_WIDTHS = {
 MINIMUM_WIDTH = 0.42
 
 # LOADS
-# Wire loads inside the read decoder come from its extracted layout, rounded up. Each
-# wordline also carries 8 fF across the array.
-WORDLINE_WIRE_FF = 8.0 + 2.0
+# Wire loads inside the read decoder come from its extracted layout, rounded up. Each read
+# wordline meets the read access gates of 16 cells and the replica stack, and carries
+# 21.8 fF of wire in the extraction of the abutted decoder and array, read_core, 2.1 fF
+# of it in the decoder and 7.4 fF of it to the write wordline beside it in the array.
+WORDLINE_WIRE_FF = 21.8
 LINE_WIRE_FF = 24.0
 WLEN_WIRE_FF = 35.0
 DONE_WIRE_FF = 5.0
 WLEN_N_WIRE_FF = 8.0
 ROW_WIRE_FF = 4.0
-READ_GATES = (16, 1.0)
+READ_GATES = (17, 0.42)
 ROWS = 16
 LINE_FANOUT = 4
 
