@@ -26,7 +26,7 @@ rcomplement2 complement_source a2b 1k
 rcomplement3 complement_source a3b 1k
 
 * PHASES AND READ DECODER
-xphase clk req weq guard rdone ck ckb ckd ckdb rph rpre_n wph wpre_n ren wen wde sle sleb vddp 0 phase_gen
+xphase clk req weq guard rdone ck ckb ckd ckdb rph rpre_n wph wpre_n ren wen wde sle sleb vddp vddao 0 phase_gen
 xrdecoder a0 a0b a1 a1b a2 a2b a3 a3b rph rpre_n ren clamp rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vddp 0 rdecoder
 
 * DATA COLUMNS
@@ -122,11 +122,11 @@ xgate13 0 rwl0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 xgate14 0 rwl0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * WIRE AND LOADS
-* Bitline and wordline wire as the top level's array estimates, control wire as its control wire.
-cw_rbl0 rbl0 0 5f
-cw_rbl15 rbl15 0 5f
-cw_rbl_replica rbl_replica 0 5f
-cw_rwl0 rwl0 0 8f
+* Bitline and wordline wire from the drawn array's extraction, control wire as the top level's.
+cw_rbl0 rbl0 0 9.2f
+cw_rbl15 rbl15 0 9.2f
+cw_rbl_replica rbl_replica 0 8.8f
+cw_rwl0 rwl0 0 19.7f
 cw_rph rph 0 10f
 cw_rpre_n rpre_n 0 15f
 cw_sle sle 0 15f

@@ -1,4 +1,4 @@
-.subckt phase_gen clk req weq guard rdone ck ckb ckd ckdb rph rpre_n wph wpre_n ren wen wde sle sleb vddp vss
+.subckt phase_gen clk req weq guard rdone ck ckb ckd ckdb rph rpre_n wph wpre_n ren wen wde sle sleb vddp vddao vss
 * Edges are counted in gate delays from the CLK pin. rph follows CLK after four,
 * wph follows its inverse after five. Each precharge rises two gates before its foot
 * turns on. The write precharge falls four gates after its foot turns off, so wlen (two
@@ -25,10 +25,10 @@ xn4 ckb n2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.
 * until the write drivers (disabled three gates after CLK rise) are off.
 xp26 e3 n2 vddp vddp sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ into the ckd stage, fanout 4
 xn26 e3 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ half the PMOS
-xp27 ckd e3 vddp vddp sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 16 flops, ckdb stage and wire, about 60 fF, fanout 7
-xn27 ckd e3 vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ half the PMOS
-xp28 ckdb ckd vddp vddp sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 16 flops and wire, about 52 fF, fanout 6
-xn28 ckdb ckd vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ half the PMOS
+xp27 ckd e3 vddp vddp sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ 16 flops, ckdb stage and wire, about 55 fF, fanout 8
+xn27 ckd e3 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ half the PMOS
+xp28 ckdb ckd vddp vddp sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ 16 flops and wire, about 52 fF, fanout 8
+xn28 ckdb ckd vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ half the PMOS
 
 * READ PHASE
 xp5 n3 n2 vddp vddp sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ into the rph stage, fanout 4
@@ -54,7 +54,7 @@ xn29 d9 d8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 
 * READ PRECHARGE
 * Only the release at CLK rise is timed, so the n1 PMOS is wide and the rest are small.
-xp13a rpre_n n1 vddp vddp sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ 16 bitline and nine predecode precharge gates and the drawn line, about 75 fF
+xp13a rpre_n n1 vddp vddp sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ 17 bitline and nine predecode precharge gates and the drawn line, about 65 fF
 xp13b rpre_n d9 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ unit, holds rpre_n through the high phase
 xn13a rpre_n n1 rpre_n_mid vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.353 pd=3.94 ps=0.42 $ series pair, the whole low phase to precharge
 xn13b rpre_n_mid d9 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0 as=0.487 pd=0 ps=3.94 $ series pair
@@ -87,16 +87,23 @@ xn20b weg_b_mid guard vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0 as=0.24
 xp21 wen weg_b vddp vddp sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ one wlen gate input and the driver-enable NAND
 xn21 wen weg_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ half the PMOS
 
+* ROW ENABLE HOLD
+* With VDD up before VDDAO, GUARD and the clamps float, so each row enable is held low
+* from VDDP by a PMOS whose gate is the VDDAO rail itself. With VDDAO up its gate sits at
+* most 0.36 V below its source, and the long channel keeps that leakage near 60 pA.
+xhold_r reg_b vddao vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, against the series pair when ren is high
+xhold_w weg_b vddao vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as for ren
+
 * WRITE DRIVER ENABLE
 * wde is taken from the first CLK stage so that it falls three gates after CLK rise,
 * before the data flops (two clock stages and their clock-to-Q) change d. Its driver
 * is skewed toward that fall; the rise has the low phase to spare.
-xp22a wde_b n1 vddp vddp sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ the timed edge, into the enable driver, fanout 4
-xp22b wde_b wen vddp vddp sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ as the n1 PMOS
-xn22a wde_b n1 wde_b_mid vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.265 pd=3.1 ps=0.42 $ series pair, the untimed edge
-xn22b wde_b_mid wen vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0 as=0.365 pd=0 ps=3.1 $ series pair
-xp23 wde wde_b vddp vddp sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ equal to the NMOS, a slow rise in the low phase
-xn23 wde wde_b vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ 16 driver enables and wire, about 40 fF, fanout 4 on the fall
+xp22a wde_b n1 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ the timed edge, into the enable driver, fanout 4
+xp22b wde_b wen vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as the n1 PMOS
+xn22a wde_b n1 wde_b_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.176 pd=2.26 ps=0.42 $ series pair, the untimed edge
+xn22b wde_b_mid wen vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0 as=0.244 pd=0 ps=2.26 $ series pair
+xp23 wde wde_b vddp vddp sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ equal to the NMOS, a slow rise in the low phase
+xn23 wde wde_b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ 16 driver enables and wire, about 40 fF, fanout 6 on the fall
 
 * SENSE LATCH ENABLE
 * The latch opens when the replica column resolves and closes from n2, at CLK fall plus

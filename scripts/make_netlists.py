@@ -7,12 +7,15 @@ WORDS = 16
 BITS = 16
 ADDRESS_BITS = 4
 
+# ARRAY WIRE LOADS (fF)
+# The drawn array's extraction carries these in every whole-circuit run. Block decks that hold
+# only part of the array take each net's extracted wire from here, the larger of WBL and WBLB.
+WRITE_BITLINE_FF = 9.2
+READ_BITLINE_FF = 9.2
+READ_WORDLINE_FF = 19.7
+WRITE_WORDLINE_FF = 22.6
+
 # ESTIMATED WIRE LOADS (fF)
-# bitlines run 16 rows of about 2.7 um on metal 1 or 2, about 0.12 fF/um
-WRITE_BITLINE_FF = 5.0
-READ_BITLINE_FF = 5.0
-# wordlines cross 16 cells of about 3.5 um on metal 1 or 2
-WORDLINE_FF = 8.0
 CLOCK_WIRE_FF = {
     "ck": 10.0, "ckb": 10.0, "ckd": 15.0, "ckdb": 15.0, "rph": 10.0, "wph": 10.0, "rpre_n": 15.0, "wpre_n": 10.0,
     "wde": 30.0, "sle": 15.0, "sleb": 15.0, "guard": 20.0, "clamp": 30.0, "ready": 10.0,
@@ -44,20 +47,6 @@ def array_netlist():
     return "\n".join(lines) + "\n"
 
 
-def array_wire():
-    lines = ["* ARRAY WIRE ESTIMATES"]
-    for bit in range(BITS):
-        lines.append(f"cw_wbl{bit} wbl{bit} vss {WRITE_BITLINE_FF}f")
-        lines.append(f"cw_wblb{bit} wblb{bit} vss {WRITE_BITLINE_FF}f")
-        lines.append(f"cw_rbl{bit} rbl{bit} vss {READ_BITLINE_FF}f")
-    lines.append(f"cw_rbl_replica rbl_replica vss {READ_BITLINE_FF}f")
-    for row in range(WORDS):
-        lines.append(f"cw_wwl{row} wwl{row} vss {WORDLINE_FF}f")
-        lines.append(f"cw_rwl{row} rwl{row} vss {WORDLINE_FF}f")
-    lines.append("")
-    return lines
-
-
 def literal_ports(prefix):
     ports = []
     for i in range(ADDRESS_BITS):
@@ -68,7 +57,7 @@ def literal_ports(prefix):
 def front_end(ground="vss"):
     """Phases, access qualification, flops, latches and both decoders, as the top level places them."""
     lines = ["* CLOCKS AND PHASES",
-             f"xphase clk req weq guard rdone ck ckb ckd ckdb rph rpre_n wph wpre_n ren wen wde sle sleb vddp {ground} phase_gen",
+             f"xphase clk req weq guard rdone ck ckb ckd ckdb rph rpre_n wph wpre_n ren wen wde sle sleb vddp vddao {ground} phase_gen",
              "",
              "* ACCESS QUALIFICATION",
              f"xqualify_we we ready we_q vddp {ground} qualify_gate",
@@ -131,7 +120,6 @@ def top_netlist():
     bitlines = " ".join(names("wbl", BITS) + names("wblb", BITS) + names("rbl", BITS) + ["rbl_replica"])
     lines.append(f"xarray {' '.join(names('wwl', WORDS))} {' '.join(names('rwl', WORDS))} {bitlines} vddao vss array")
     lines.append("")
-    lines += array_wire()
     lines += columns()
     lines += control_wire()
     lines.append("* RAIL WIRE")

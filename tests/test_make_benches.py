@@ -61,8 +61,8 @@ def test_initial_contents_match_the_cell_states():
     assert len(set(contents)) > 8
     lines = make_benches.cell_states(contents)
     for row, bit in [(0, 0), (4, 9), (15, 15)]:
-        line = next(l for l in lines if f"xcell_{row}_{bit}.q)" in l)
-        assert ("q)={vddao}" in line) == bool((contents[row] >> bit) & 1)
+        line = next(l for l in lines if f"xcell_{row}_{bit}_q)" in l)
+        assert ("_q)={vddao}" in line) == bool((contents[row] >> bit) & 1)
 
 
 def test_refused_and_reset_accesses_change_nothing():
