@@ -4,8 +4,11 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan. They worked concrete cases through it and reported
 faults they could show. A second reading of the plan and the specification added
-three cases (S1 to S3), and a second review after the first cut added R10 to R14. The table keeps the failing case, its severity, the fix and
-the test or run that covers it. A covering run that is not built yet is listed in
+three cases (S1 to S3), a second review after the first cut added R10 to R14, a third
+after the specification stood added R15 to R23, and a reading of the work on the core
+and the views added R24 to R28. The table keeps the failing case, its severity, the fix
+and the test or run that covers it. R21, R22, R23, R27 and R28 belong to the macro's
+views and model and are not in this table yet. A covering run that is not built yet is listed in
 ``signoff/pending``.
 
 .. list-table::
@@ -165,3 +168,84 @@ the test or run that covers it. A covering run that is not built yet is listed i
        states against the contents its sequence implies.
      - the cell-state check in every whole-circuit bench, the study in
        ``doc/step_study.rst``
+   * - R15
+     - With VDD up first at fast the read wordlines reached 0.213 V while VDDAO
+       was 0 V, since the clamps and GUARD float without VDDAO and the
+       periphery's nodes ride at a fraction of VDDP as it slews up.
+     - serious
+     - A PMOS from VDDP to each row enable's inverted node, gated by the VDDAO
+       rail, holds both row enables low while VDDAO is down. On the drawn array
+       the peak fell below 0.2 V with or without it (``doc/failures.rst``).
+     - ``make powerup`` at slow and fast in both rail orders, highest read and
+       write wordline, ``doc/powerup.rst``
+   * - R16
+     - Active power held only with addresses stepping one word at a time. With
+       every address, data and RD bit of both ports flipping in every cycle the
+       schematic drew 0.829 mW, and the write decoder's 6 fF wire estimates were
+       a third of what the drawn read decoder shows.
+     - serious
+     - The write decoder's wires come from the read decoder's extraction, the
+       power bench prints the worst pattern beside random and flipping data, and
+       energy was cut in the precharge, the RD drivers and the phase clocks.
+       Neither the locked row nor the worst pattern holds yet.
+     - power bench at tt, active_power and active_power_worst_pattern, both in
+       ``signoff/pending``
+   * - R17
+     - No run put mismatch between the replica column and the data columns,
+       and a data column later than the replica would glitch RD.
+     - serious
+     - A block bench of the replica column, two data columns at the ends of
+       the wordline, the phase generator, the extracted read decoder and all 16
+       output latches at slow, 30 samples.
+     - replica_mismatch row, at least 200 ps
+   * - R18
+     - Every corner and crossing tied VDD and VDDAO together, though they may
+       come from separate supplies.
+     - minor
+     - Two crossings at the slow process with the supply and the always-on rail
+       at opposite ends, for the march and read access.
+     - ``make crossings``, ``doc/corners.rst``
+   * - R19
+     - The decoder's row rails ran to the edge where the array abuts, so an
+       array with its rails at its edge would short VDDP to VDDAO. A copy of the
+       drawn array with its rails carried to its edge showed the short in LVS.
+     - serious
+     - Both blocks keep 0.7 um clear of the shared edge except the read
+       wordlines, with VSS on the same rails, and the wells stand 6 um apart.
+       The decoder's line strips are not yet stacked beside the rows.
+     - DRC and LVS of ``read_core``, the decoder abutted to the array, in
+       ``signoff/read_decoder.toml``
+   * - R20
+     - The read row drivers were sized for 16 um of access gate and 10 fF, and
+       the cells present 17 gates of 0.42 um.
+     - minor
+     - The drawn wordline carries 19.7 fF of wire in the array, so the whole load
+       is 32.5 fF and the drivers keep their size. The row gate's NMOS stack went
+       to the unit width, 0.09 pJ a read less for 18 ps.
+     - read_wordline_delay on the extracted decoder with the array's load, and
+       read_access on the whole circuit
+   * - R24
+     - The array's row first stopped at the read bitline at 0.65 of the supply,
+       about 70 ps short of the sense inverter it budgets.
+     - serious
+     - The row runs from the wordline at half supply, driven by a drawn-size row
+       driver, to the slowest column's sense output at half supply, reading a 1
+       in every column.
+     - bitline_block, read_bitline_delay in ``signoff/array.toml``
+   * - R25
+     - A configuration of the bitcell's own would run the margin samples twice,
+       and a drawn bitcell in the whole-circuit configuration would hide the
+       planted bitcell fault.
+     - serious
+     - The bitcell is drawn only inside the array. Its margins are DC figures
+       set by its sizes, which the array's LVS holds.
+     - array LVS, cell_margin and cell_leakage on the schematic cell
+   * - R26
+     - 0.72 mW at the worst pattern as a condition of done, with the largest
+       items held by the dynamic predecoders, read_wordline_delay and the 10 fF
+       loads.
+     - serious
+     - The locked 0.8 mW must hold at the worst pattern, and 0.72 mW is an aim.
+       The locked row keeps random and flipping data until the design meets the
+       worst pattern, which its own row holds meanwhile.
+     - power bench at tt, both rows in ``signoff/pending``

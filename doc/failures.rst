@@ -389,3 +389,68 @@ The model's read bench overrode every parameter of the model, including the time
 constant of VDDP under the weak header, which no block run measures, and Icarus
 refused to bind it. The read bench now leaves that one at the model's default,
 which the datasheet states.
+
+Array taps too far apart
+------------------------
+
+The first array drawing had a strap column every eight cells. Magic's latch-up rules
+(LU.2, LU.3) found 896 errors, since the middle cells sat 19 um from the nearest
+tap where the rules allow 15 um. A strap column now stands before every four cells
+and after the replica column, 20.9 um apart, and ``signoff run signoff/array.toml``
+found no DRC error.
+
+Read and write wordlines coupled in the array
+---------------------------------------------
+
+In the first extraction of the array the two wordlines of a row coupled with 9.6 fF,
+42% of the read wordline's 22.7 fF, so every read kicked the write wordline of its
+row. Both wordlines were taken to 0.14 um, widening only at their contacts, and the
+write wordline moved 0.05 um away. The coupling fell to 7.4 fF and the read wordline
+to 19.7 fF. In a whole-circuit run at fast the write wordline of a read row still
+rises to about 0.10 V, held by its driver's NMOS, well below any write.
+
+Read wordline load estimated from the gates alone
+-------------------------------------------------
+
+The read row drivers were to be made smaller, since the cells' 17 read access gates
+are 7 um of gate where the drivers had been sized for 16 um. The first estimate of
+the drawn wordline's wire was 9 fF, and the array's extraction gave 19.7 fF, 7.4 fF
+of it to the write wordline. The whole load came to 32.5 fF against the 34.1 fF that
+the drivers had been sized for, so the drivers kept their size and only the row
+gate's NMOS stack went to the unit NAND3 width.
+
+Abutted decoder and array joined only through the substrate
+-----------------------------------------------------------
+
+With the read decoder's rails pulled back from the array's edge, the first LVS of the
+abutted pair found VSS of one block reaching the other only through the substrate,
+since only the decoder's VSS was labelled. Both pieces are labelled now, and
+``signoff/read_decoder.toml`` declares VSS as joined by the level above.
+
+Write decoder wires and the drawn array in active power
+-------------------------------------------------------
+
+The write decoder is not drawn, and its predecode lines, replica line and WLEN
+carried the first 6 fF estimates. Taken from the read decoder's extraction instead
+(23 fF a predecode line, 34 fF on WLEN, 36 and 37 fF on ph and pre_n), the worst
+pattern went from 0.829 to 0.909 mW at tt in a ``signoff sim`` of the power bench on
+the schematic array. A static write predecoder brought it to 0.811 mW, but the
+specification builds both ports' decoders around the footed dynamic predecoder, so
+the write predecoder stayed dynamic. Precharge devices at minimum width, a smaller
+RD driver, WLEN and wde drivers and a smaller data flop clock driver took about
+0.03 mW off, and the drawn array's wires, heavier than their estimates on every
+bitline and wordline, added about the same. The runs are named in the closing
+figures of ``signoff/pending``.
+
+Row enables at power-up with VDD first
+--------------------------------------
+
+A PMOS from VDDP to each row enable's inverted node, whose gate is the VDDAO rail,
+holds both row enables low while VDDAO is down. On the schematic array it moved the
+highest read wordline at fast only from 0.213 to 0.209 V, because VDDP slews through
+the strong header from 0.16 to 1.45 V in about 4 ns, every gate is in weak inversion
+below about 0.95 V, and the read decoder's own WLEN and row nodes set the peak. The
+drawn array and the read decoder's narrower row gate took the peak below 0.2 V
+(``doc/powerup.rst``), and a copy of the bench without the hold devices gave the same
+figure, so the hold devices cover only an enable left floating high, which the bench
+never produces.
