@@ -21,7 +21,7 @@ Block diagram
                  |             | WBL/WBLB x16            |
           +------v------+  +---v-------------+    +------v------+
           | wdecoder    |=>| array 16x16 8T  |<===| rdecoder    |
-          | predec+rows |  | on VDDAO        |    | drawn       |
+          | predec+rows |  | on VDDAO, drawn |    | drawn       |
           +------+------+  +---+-------------+    +------+------+
                  | WWL x16     | RBL x16                 | RWL x16
                  +--clamps--+  +---v-------------+ +--clamps--+
@@ -111,10 +111,10 @@ the first access is taken at edge 1.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the CI run of commit 49c8d38 (``.ci/run`` on a clean
+Every figure below comes from the CI run of commit d226322 (``.ci/run`` on a clean
 clone, ``signoff run signoff/abalone_file.toml``). The whole-circuit rows simulate
-the read decoder's extracted netlist with the capacitance of its drawn wires, and
-the rest of the macro as schematic with estimated wire loads. The cell rows use the
+the extracted netlists of the array and the read decoder with the capacitance of
+their drawn wires, and the rest of the macro as schematic with estimated wire loads. The cell rows use the
 bitcell's schematic. The model's row compares the real-number model with a
 transistor read of the whole circuit at the same corner. The corners are tt (1.8 V,
 27 C), slow (ss, 1.62 V, -20 C), fast (ff, 1.98 V, 85 C), sf (1.62 V, -20 C) and fs
@@ -131,100 +131,100 @@ transistor read of the whole circuit at the same corner. The corners are tt (1.8
      - netlist
    * - read_access
      - tt
-     - 1.426 ns
+     - 1.548 ns
      - at most 4 ns
-     - 2.574 ns
-     - whole circuit, extracted decoder
+     - 2.452 ns
+     - whole circuit, extracted array and decoder
    * - read_access
      - slow
-     - 2.153 ns
+     - 2.324 ns
      - at most 4 ns
-     - 1.847 ns
-     - whole circuit, extracted decoder
+     - 1.676 ns
+     - whole circuit, extracted array and decoder
    * - read_access
      - fast
-     - 1.105 ns
+     - 1.175 ns
      - at most 4 ns
-     - 2.895 ns
-     - whole circuit, extracted decoder
+     - 2.825 ns
+     - whole circuit, extracted array and decoder
    * - read_access
      - sf
-     - 1.810 ns
+     - 1.949 ns
      - at most 4 ns
-     - 2.190 ns
-     - whole circuit, extracted decoder
+     - 2.051 ns
+     - whole circuit, extracted array and decoder
    * - read_access
      - fs
-     - 1.811 ns
+     - 1.968 ns
      - at most 4 ns
-     - 2.189 ns
-     - whole circuit, extracted decoder
+     - 2.032 ns
+     - whole circuit, extracted array and decoder
    * - march
      - tt
      - 0 bits
      - at most 0 bits
      - 0 bits
-     - whole circuit, extracted decoder
+     - whole circuit, extracted array and decoder
    * - march
      - slow
      - 0 bits
      - at most 0 bits
      - 0 bits
-     - whole circuit, extracted decoder
+     - whole circuit, extracted array and decoder
    * - march
      - fast
      - 0 bits
      - at most 0 bits
      - 0 bits
-     - whole circuit, extracted decoder
+     - whole circuit, extracted array and decoder
    * - march
      - sf
      - 0 bits
      - at most 0 bits
      - 0 bits
-     - whole circuit, extracted decoder
+     - whole circuit, extracted array and decoder
    * - march
      - fs
      - 0 bits
      - at most 0 bits
      - 0 bits
-     - whole circuit, extracted decoder
+     - whole circuit, extracted array and decoder
    * - wake_up
      - tt
-     - 21.00 ns
+     - 21.16 ns
      - at most 30.00 ns
-     - 9.000 ns
-     - whole circuit, extracted decoder
+     - 8.837 ns
+     - whole circuit, extracted array and decoder
    * - wake_up
      - slow
-     - 21.69 ns
+     - 21.95 ns
      - at most 30.00 ns
-     - 8.310 ns
-     - whole circuit, extracted decoder
+     - 8.049 ns
+     - whole circuit, extracted array and decoder
    * - wake_up
      - fast
-     - 20.68 ns
+     - 20.81 ns
      - at most 30.00 ns
-     - 9.320 ns
-     - whole circuit, extracted decoder
+     - 9.192 ns
+     - whole circuit, extracted array and decoder
    * - wake_up
      - sf
-     - 21.35 ns
+     - 21.58 ns
      - at most 30.00 ns
-     - 8.648 ns
-     - whole circuit, extracted decoder
+     - 8.421 ns
+     - whole circuit, extracted array and decoder
    * - wake_up
      - fs
-     - 21.36 ns
+     - 21.57 ns
      - at most 30.00 ns
-     - 8.635 ns
-     - whole circuit, extracted decoder
+     - 8.434 ns
+     - whole circuit, extracted array and decoder
    * - powerdown_current
      - fast
-     - 0.04612 uA
+     - 0.05447 uA
      - at most 1.5 uA
-     - 1.454 uA
-     - whole circuit, extracted decoder
+     - 1.446 uA
+     - whole circuit, extracted array and decoder
    * - write_margin
      - slow, least of 100 samples
      - 388.6 mV
@@ -239,46 +239,46 @@ transistor read of the whole circuit at the same corner. The corners are tt (1.8
      - schematic cell
    * - active_power
      - tt
-     - 0.7833 mW
+     - 0.8845 mW
      - at most 0.8 mW
-     - 0.01674 mW
-     - whole circuit, extracted decoder
+     - -0.08453 mW
+     - whole circuit, extracted array and decoder
    * - function_typical
      - tt
      - 0 bits
      - at most 0 bits
      - 0 bits
-     - whole circuit, extracted decoder
+     - whole circuit, extracted array and decoder
    * - model_agreement
      - tt
-     - 2.971 %
+     - 2.379 %
      - at most 15.00 %
-     - 12.03 %
-     - model against the whole circuit, extracted decoder
+     - 12.62 %
+     - model against the whole circuit, extracted array and decoder
    * - model_agreement
      - slow
-     - 2.807 %
+     - 2.377 %
      - at most 15.00 %
-     - 12.19 %
-     - model against the whole circuit, extracted decoder
+     - 12.62 %
+     - model against the whole circuit, extracted array and decoder
    * - model_agreement
      - fast
-     - 2.372 %
+     - 0.306 %
      - at most 15.00 %
-     - 12.63 %
-     - model against the whole circuit, extracted decoder
+     - 14.69 %
+     - model against the whole circuit, extracted array and decoder
    * - model_agreement
      - sf
-     - 4.381 %
+     - 2.929 %
      - at most 15.00 %
-     - 10.62 %
-     - model against the whole circuit, extracted decoder
+     - 12.07 %
+     - model against the whole circuit, extracted array and decoder
    * - model_agreement
      - fs
-     - 2.266 %
+     - 1.821 %
      - at most 15.00 %
-     - 12.73 %
-     - model against the whole circuit, extracted decoder
+     - 13.18 %
+     - model against the whole circuit, extracted array and decoder
    * - logic_bench
      - no corner
      - 0 failures
@@ -311,16 +311,16 @@ transistor read of the whole circuit at the same corner. The corners are tt (1.8
      - routed sequencer
    * - read_access_stretch
      - tt
-     - 1.426 ns
+     - 1.548 ns
      - at most 2.5 ns (stretch)
-     - 1.074 ns
-     - whole circuit, extracted decoder
+     - 0.9523 ns
+     - whole circuit, extracted array and decoder
    * - march_150
      - tt
      - 0 bits
      - at most 0 bits (stretch)
      - 0 bits
-     - whole circuit, extracted decoder
+     - whole circuit, extracted array and decoder
    * - sequencer_leakage
      - fast Liberty at 100 C
      - 374.4 nW
@@ -353,24 +353,41 @@ transistor read of the whole circuit at the same corner. The corners are tt (1.8
      - schematic cell
    * - replica_margin
      - tt, least of 30 samples
-     - 185.6 ps
+     - 182.7 ps
      - at least 10.00 ps
-     - 175.6 ps
+     - 172.7 ps
      - extracted decoder
    * - unselected_read_wordline
      - tt, highest of 30 samples
-     - 1.901 mV
+     - 1.852 mV
      - at most 200.0 mV
      - 198.1 mV
      - extracted decoder
+   * - active_power_worst_pattern
+     - tt
+     - 0.9086 mW
+     - at most 0.8 mW (project row)
+     - -0.1086 mW
+     - whole circuit, extracted array and decoder
+   * - replica_mismatch
+     - slow, least of 30 samples
+     - 289 ps
+     - at least 200 ps (project row)
+     - 88.99 ps
+     - replica and two data columns, extracted decoder
 
-Active power is the worse of random reads and writes (0.739 mW) and reads of
-all-ones words with writes flipping every bit (0.783 mW). It holds with 17 uW to
-spare after the fourth attempt recorded in ``doc/failures.rst``.
+Active power is the worse of random reads and writes (0.814 mW) and reads of
+all-ones words with writes flipping every bit (0.885 mW), and it misses 0.8 mW. The
+worst pattern, with every address, data and RD bit of both ports flipping in every
+cycle, draws 0.909 mW. Both rows are open in ``signoff/pending``, and the attempts
+are recorded in ``doc/failures.rst``. The replica_mismatch row holds the output latch
+opening at least 200 ps after the later of two data columns' sense outputs, under
+mismatch at slow, so that RD cannot glitch.
 In the power-down run at fast, with every address and data pin held high, VDD drew
-0.009 uA and VDDAO 0.032 uA. The read decoder's own configuration gave a read
-wordline delay of 0.494, 0.714 and 0.392 ns at tt, slow and fast on its extracted
-netlist, against 0.8 ns (``doc/layout.rst``).
+0.009 uA and VDDAO 0.040 uA. The array's and the read decoder's own configurations
+gave a read bitline delay of 0.249, 0.423 and 0.174 ns against 0.5 ns, and a read
+wordline delay of 0.511, 0.740 and 0.403 ns against 0.8 ns, at tt, slow and fast on
+their extracted netlists (``doc/layout.rst``).
 
 Read access at each corner, with the model's error against the transistors above
 each bar:
@@ -433,83 +450,83 @@ The parameters at each corner, from the same CI run:
      - sf
      - fs
    * - ``CLOCK_NS``
-     - 0.2566
-     - 0.3546
-     - 0.2076
-     - 0.3279
-     - 0.3028
+     - 0.2547
+     - 0.352
+     - 0.2058
+     - 0.3249
+     - 0.301
    * - ``PREDECODE_NS``
-     - 0.1674
-     - 0.2567
-     - 0.13
-     - 0.2086
-     - 0.226
+     - 0.1723
+     - 0.2624
+     - 0.1345
+     - 0.2066
+     - 0.2249
    * - ``REPLICA_NS``
-     - 0.2038
-     - 0.2898
-     - 0.161
-     - 0.261
-     - 0.2414
+     - 0.1967
+     - 0.2858
+     - 0.1625
+     - 0.2619
+     - 0.2412
    * - ``WORDLINE_NS``
-     - 0.1304
-     - 0.1874
-     - 0.1018
-     - 0.1733
-     - 0.1648
+     - 0.1715
+     - 0.2428
+     - 0.1345
+     - 0.2099
+     - 0.2158
    * - ``BITLINE_NS``
-     - 0.4442
-     - 0.7054
-     - 0.3349
-     - 0.5339
-     - 0.6071
+     - 0.5237
+     - 0.829
+     - 0.3807
+     - 0.6497
+     - 0.7012
    * - ``OUTPUT_RISE_NS``
-     - 0.0857
-     - 0.1258
-     - 0.0605
-     - 0.1249
-     - 0.1161
+     - 0.1351
+     - 0.2115
+     - 0.0973
+     - 0.1996
+     - 0.1511
    * - ``OUTPUT_FALL_NS``
-     - 0.1792
-     - 0.2941
-     - 0.1226
-     - 0.2276
-     - 0.2199
+     - 0.1898
+     - 0.296
+     - 0.1366
+     - 0.2273
+     - 0.2473
    * - model read access (ns)
-     - 1.382
-     - 2.088
-     - 1.058
-     - 1.732
-     - 1.762
+     - 1.509
+     - 2.268
+     - 1.155
+     - 1.88
+     - 1.931
    * - transistor read access (ns)
-     - 1.424
-     - 2.148
-     - 1.084
-     - 1.811
-     - 1.803
+     - 1.546
+     - 2.323
+     - 1.159
+     - 1.937
+     - 1.967
    * - error (%)
-     - 2.971
-     - 2.807
-     - 2.372
-     - 4.381
-     - 2.266
+     - 2.379
+     - 2.377
+     - 0.306
+     - 2.929
+     - 1.821
    * - ``CLOCK_ENERGY_PJ``
-     - 4.194
-     - 3.281
-     - 5.695
-     - 3.231
-     - 3.509
+     - 4.691
+     - 3.69
+     - 6.27
+     - 3.633
+     - 3.93
    * - ``READ_ENERGY_PJ``
-     - 3.682
-     - 2.833
-     - 5.012
-     - 2.909
-     - 3.173
+     - 3.543
+     - 2.769
+     - 4.985
+     - 2.766
+     - 3.045
    * - ``WRITE_ENERGY_PJ``
-     - 1.715
-     - 1.317
-     - 2.121
-     - 1.315
-     - 1.423
+     - 2.145
+     - 1.614
+     - 2.732
+     - 1.665
+     - 1.728
    * - ``ARRAY_LEAKAGE_NA``
      - 2.223
      - 1.507
@@ -524,7 +541,7 @@ The parameters at each corner, from the same CI run:
      - 0.08572
 
 The read access is the worse of a read of 1 after 0 at word 0 and a read of 0 after
-1 at word 15. The model reads 2 to 4% fast of the transistors at every corner. Its
+1 at word 15. The model reads 0.3 to 3% fast of the transistors at every corner. Its
 block deck drives VDDP from the bench supply rather than through the headers and
 holds only part of the array, and we have not separated the two effects.
 The clock energy is drawn in every awake cycle, the read and write energies on top of
@@ -543,7 +560,7 @@ Modes
 - Reset. RST_N low forces the powered-down state at once. We simulated RST_N
   falling 0.3 ns after the edge that samples a read and a write of the same word
   (``benches/reset_in_flight.sp``, at tt in ``make datasheet_waves`` on commit
-  49c8d38). GUARD falls with RST_N, so the write never reaches its row and the word
+  d226322). GUARD falls with RST_N, so the write never reaches its row and the word
   keeps its old data, RD read 0 before the next edge, and the read after the
   wake-up that follows returned the old word. No other cell changed state.
 
@@ -557,10 +574,10 @@ Not checked
   row depends on it.
 - The powerdown current is an upper bound, since the bench starts from VDDP at 0 V,
   which gives the headers their full drain voltage.
-- Only the read decoder is drawn. Every other block is schematic with estimated
-  wire loads, and the sequencer's routed layout is not simulated.
-- The power-up run with VDD first at fast misses the 0.2 V that we hold the
-  wordlines to (0.213 V, with VDDAO still at 0 V and no data stored), as
-  ``doc/powerup.rst`` records.
+- Only the array and the read decoder are drawn. Every other block is schematic
+  with estimated wire loads, and the sequencer's routed layout is not simulated.
+- The power-up runs miss the 0.2 V that we hold the wordlines to at slow in both
+  rail orders and at fast with VDDAO first, while VDDAO is ramping and before any
+  cell holds data, as ``doc/powerup.rst`` records.
 - The model's time constant of VDDP under the weak header is not measured, and the
   sequencer's leakage is not in the model's ``I_VDDAO_UA``.

@@ -437,10 +437,13 @@ pattern went from 0.829 to 0.909 mW at tt in a ``signoff sim`` of the power benc
 the schematic array. A static write predecoder brought it to 0.811 mW, but the
 specification builds both ports' decoders around the footed dynamic predecoder, so
 the write predecoder stayed dynamic. Precharge devices at minimum width, a smaller
-RD driver, WLEN and wde drivers and a smaller data flop clock driver took about
-0.03 mW off, and the drawn array's wires, heavier than their estimates on every
-bitline and wordline, added about the same. The runs are named in the closing
-figures of ``signoff/pending``.
+RD driver, smaller wde and data flop clock drivers and minimum write row gates took
+about 0.03 mW off, and the drawn array's wires, heavier than their estimates on every
+bitline and wordline, added about the same. Those figures come from ``signoff sim`` of
+the power bench at tt on the working trees before commit edf6489. With the dynamic
+write predecoder back, the CI run of d226322 gave 0.814 mW for random data, 0.885 mW
+for flipping data and 0.909 mW for the worst pattern, and both active-power rows stay
+open in ``signoff/pending``.
 
 Row enables at power-up with VDD first
 --------------------------------------
@@ -449,8 +452,24 @@ A PMOS from VDDP to each row enable's inverted node, whose gate is the VDDAO rai
 holds both row enables low while VDDAO is down. On the schematic array it moved the
 highest read wordline at fast only from 0.213 to 0.209 V, because VDDP slews through
 the strong header from 0.16 to 1.45 V in about 4 ns, every gate is in weak inversion
-below about 0.95 V, and the read decoder's own WLEN and row nodes set the peak. The
-drawn array and the read decoder's narrower row gate took the peak below 0.2 V
-(``doc/powerup.rst``), and a copy of the bench without the hold devices gave the same
-figure, so the hold devices cover only an enable left floating high, which the bench
-never produces.
+below about 0.95 V, and the read decoder's own WLEN and row nodes set the peak. With the
+drawn array and the read decoder's narrower row gate, the same run gave 0.145 V with
+the hold devices and the same without them (``signoff sim`` at fast on the working
+tree before commit edf6489, with a static write predecoder that was later taken back),
+so the hold devices cover only an enable left floating high, which the bench never
+produces. The drawn array brought a failure of its own, in the next note.
+
+Wordlines lifted by the VDDAO ramp
+----------------------------------
+
+In the drawn array each read wordline couples 4.3 fF to the VDDAO rail beside it and
+about 3 fF to the cells' q and qb nodes, which rise with VDDAO. While VDDAO ramps,
+nothing holds a wordline: the row driver has no VDDP, and the clamps' gate comes from
+the sequencer and its buffer on VDDAO, which switch only near 1.2 V at slow. A plain
+ngspice run of the powerup deck with VDDAO first at slow (the deck of ``make powerup``
+on the working tree that became commit edf6489, with a few more nets saved) showed row 0's read wordline rising with
+VDDAO to 0.26 V and its write wordline to 0.15 V, until CLAMP rose at 17 ns and pulled
+both to 0 V. No cell held data yet, and none changed state after RST_N, but the runs
+miss the 0.2 V that ``make powerup`` holds every wordline to. No fix has been tried. A
+clamp gate that follows VDDAO from the first few hundred millivolts, or less coupling
+to the rail, would be the places to start.

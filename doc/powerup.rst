@@ -23,10 +23,10 @@ if any of these holds:
 Results
 -------
 
-The figures come from the runs of ``make powerup`` (``signoff sim
-signoff/abalone_file.toml`` of both benches at slow and fast, here one bench and
-corner at a time) on commit 49c8d38, with the extracted read decoder and the rest of
-the macro as schematic, and with trapezoidal integration and a 100 ps largest step.
+The figures come from ``make powerup`` (``signoff sim signoff/abalone_file.toml`` of
+both benches at slow and fast, two runs at a time) on commit d226322, with the
+extracted array and read decoder and the rest of the macro as schematic, and with
+trapezoidal integration and a 100 ps largest step.
 
 .. list-table::
    :header-rows: 1
@@ -34,61 +34,65 @@ the macro as schematic, and with trapezoidal integration and a 100 ps largest st
    * - first rail
      - corner
      - failures
-     - highest wordline (V)
+     - highest read wordline (V)
+     - highest write wordline (V)
      - READY in reset (V)
      - VDDP before RST_N (V)
      - VDDP at READY (V)
    * - VDD
      - slow
-     - 0
-     - 0.134
-     - 0.045
-     - 0.651
-     - 1.588
+     - 1
+     - 0.385
+     - 0.223
+     - 0.047
+     - 0.672
+     - 1.591
    * - VDD
      - fast
-     - 1
-     - 0.213
-     - 0.177
-     - 0.652
-     - 1.954
+     - 0
+     - 0.142
+     - 0.065
+     - 0.176
+     - 0.618
+     - 1.947
    * - VDDAO
      - slow
-     - 0
-     - 0.067
-     - 0.021
-     - 0.087
-     - 1.588
+     - 1
+     - 0.287
+     - 0.167
+     - 0.023
+     - 0.108
+     - 1.589
    * - VDDAO
      - fast
-     - 0
-     - 0.071
-     - 0.019
-     - 0.081
-     - 1.954
+     - 1
+     - 0.232
+     - 0.149
+     - 0.020
+     - 0.125
+     - 1.946
+
+No cell changed state after RST_N in any run, every cell was resolved before it, every
+read returned its word, and READY rose with VDDP above 95% of VDD. Each failure is a
+wordline over 0.2 V before the first access edge.
 
 Notes
 -----
 
-- With VDD first at fast, all 16 read wordlines passed 0.20 V, 0.213 V at the
-  highest, 19.1 ns into the run, while VDDP rose behind the headers and VDDAO was
-  still at 0 V. That is the one failure. No cell holds data before VDDAO rises, and
-  no cell changed state afterwards, but the run misses the 0.2 V that we hold every
-  wordline to, and it stays listed in ``signoff/pending``. On commit 37668f6 the same
-  run gave 0.204 V. The row gates' pull-ups on the predecode lines went to minimum
-  width for active power in 49c8d38 (``doc/failures.rst``), and they hold wl_n up a
-  little less while every node rides at half of VDDP. With the decoder's schematic
-  the run gave 0.138 V. Gear integration gave 0.203 V on commit 302c489.
-- A copy of that bench with the row enable path probed (``signoff sim`` at fast on
-  commit 699f0ff, whose circuits are those of 37668f6) shows why. VDDP stays under
-  0.25 V until VDD reaches 1.5 V, then rises to 1.5 V in about 4 ns. Through that
-  rise every node of the periphery rides at about half of VDDP, since no device yet
-  has a defined level. At 19.0 ns, with VDDP at 0.92 V, the read enable sits at
-  0.24 V, WLEN at 0.41 V, the row gate output at 0.57 V and RWL0 at 0.20 V. Half a
-  nanosecond later, at 1.03 V, the row enable path has resolved and every wordline
-  is back under 10 mV. The clamps cannot help, since CLAMP comes from VDDAO. Holding
-  the wordlines lower here would take a change to the drawn row driver or to the
-  headers' behaviour with VDDAO absent, and we have not made one.
+- The case that failed before, VDD first at fast, now passes. On commit 49c8d38 its
+  read wordlines reached 0.213 V while VDDP rose through the strong header with VDDAO
+  at 0 V. The row enables now have a hold device each, a PMOS from VDDP to the
+  enable's inverted node gated by the VDDAO rail, but a run without them gave the same
+  0.145 V (``doc/failures.rst``). The drawn array's load and the decoder's narrower
+  row gate keep that peak down.
+- The three new failures come from the drawn array. Each read wordline couples 4.3 fF
+  to the VDDAO rail beside it and about 3 fF to the cells' nodes, and nothing holds a
+  wordline while VDDAO ramps, since the row drivers have no VDDP and CLAMP comes from
+  the sequencer and its buffer on VDDAO. A plain ngspice run of the VDDAO-first deck at
+  slow, with CLAMP and row 0's nets saved, showed both wordlines of row 0 following
+  about a fifth of VDDAO up to 0.26 V and 0.15 V at 17 ns, where CLAMP switched and
+  pulled them to 0 V. The cells hold no data then. The VDD-first runs, whose VDDAO
+  ramps from 42 ns, were not traced. The miss is listed in ``signoff/pending``.
 - With VDD first, the header drivers sit on the unpowered VDDAO, so the headers
   conduct and VDDP follows VDD until VDDAO rises and the reset turns them off.
   VDDP then leaks down slowly, which leaves 0.6 V on it at RST_N. Once VDDP is up,

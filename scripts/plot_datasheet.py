@@ -69,7 +69,7 @@ def access_plot(values, run, out):
     plt, (fig, axes) = figure()
     access = per_corner(values, "read_access")
     model = per_corner(values, "model_agreement")
-    axes.bar(CORNERS, access, color="tab:blue", label="extracted decoder, whole circuit")
+    axes.bar(CORNERS, access, color="tab:blue", label="extracted array and decoder, whole circuit")
     axes.axhline(4.0, color="tab:red", linestyle="--", label="limit 4.0 ns")
     for i, (value, error) in enumerate(zip(access, model)):
         axes.annotate(f"{value:.2f} ns\nmodel {error:.1f}%", (i, value), ha="center", va="bottom", fontsize=7)

@@ -9,16 +9,17 @@ VDDAO, stages the headers and holds every wordline clamped until the periphery h
 settled.
 
 The circuits are hand-written SPICE on sky130A `nfet_01v8` and `pfet_01v8`, with
-junction areas on every device. The read decoder is drawn with a gdstk script
-(`layout/rdecoder.py`), checked in Magic, KLayout and netgen, and every bench
-simulates its extracted netlist. The rest of the macro is schematic, with estimated
+junction areas on every device. The 16 x 16 array of 8T cells with its replica column
+(`layout/array.py`) and the read decoder (`layout/rdecoder.py`) are drawn with gdstk
+scripts, checked in Magic, KLayout and netgen, alone and abutted, and every bench
+simulates their extracted netlists. The rest of the macro is schematic, with estimated
 wire loads. A real-number SystemVerilog model (`model/abalone_file.sv`) takes its
 stage delays, energies and leakage from block runs at each corner, self-checking
 Icarus benches run it around the sequencer RTL, and the sequencer goes through the
-kit's stock OpenROAD flow. `doc/datasheet.rst` is the datasheet. The output latches open from a replica
-read column, so RD changes only when the read data does, and every input pin lands
-on the gate of a VDDP inverter, so a pin held high cannot feed a collapsed
-periphery.
+kit's stock OpenROAD flow. `doc/datasheet.rst` is the datasheet. The output latches
+open from a replica read column, so RD changes only when the read data does, and every
+input pin lands on the gate of a VDDP inverter, so a pin held high cannot feed a
+collapsed periphery.
 
 ```
             WA[3:0] WE WD[15:0]                    RA[3:0] RE
@@ -41,44 +42,46 @@ periphery.
 
 ## Results
 
-The whole-circuit figures below simulate the read decoder's extracted netlist, with
-the capacitance of its drawn wires, and the rest of the macro as schematic with
+The whole-circuit figures below simulate the extracted array and read decoder, with
+the capacitance of their drawn wires, and the rest of the macro as schematic with
 estimated wire loads. signoff's own table calls these rows "met on the schematic",
-since most of the macro is, but each run's `cells.spice` holds `rdecoder` as Magic
-extracted it. The cell rows use the bitcell's schematic, and the sequencer row the
-kit's cell SPICE. The model's row compares the real-number model with a transistor
+since most of the macro is, but each run's `cells.spice` holds `array` and `rdecoder` as
+Magic extracted them. The cell rows use the bitcell's schematic, and the sequencer row
+the kit's cell SPICE. The model's row compares the real-number model with a transistor
 read of the whole circuit at the same corner, the logic rows run the model and the
 sequencer RTL in Icarus, and the flow rows come from the routed sequencer.
 
-The **CI run** made them: `.ci/run` on a clean clone of commit 49c8d38 with an empty
-HOME, on 8 cores. Its `signoff run signoff/abalone_file.toml` and its
-`signoff run signoff/read_decoder.toml` both ended in `SIGNOFF PASS`.
-Every whole-circuit bench runs with trapezoidal integration and a 100 ps largest
-step, and checks all 256 cells' final states against the contents that its sequence
-implies. All 24 whole-circuit runs, the model's five transistor reads among them,
-ended with no cell in a wrong state. `doc/datasheet.rst` lists every row at every
-corner with its margin.
+The **CI run** made them: `.ci/run` on a clean clone of commit d226322 with an empty
+HOME, on 8 cores. Its `signoff run signoff/abalone_file.toml` ended in `SIGNOFF OPEN`,
+with only the two active-power rows failing, both listed in `signoff/pending`, and its
+`signoff run signoff/array.toml` and `signoff run signoff/read_decoder.toml` ended in
+`SIGNOFF PASS`. Every whole-circuit bench runs with trapezoidal integration and a 100 ps
+largest step, and checks all 256 cells' final states against the contents that its
+sequence implies. All of them ended with no cell in a wrong state.
 
 ### Rows of the specification
 
 | row | corners | worst figure | limit | netlist | status |
 |---|---|---|---|---|---|
-| function_typical | tt | 0 wrong bits | 0 | extracted decoder | met |
-| read_access | tt, slow, fast, sf, fs | 2.153 ns at slow | at most 4.0 ns | extracted decoder | met |
-| march | tt, slow, fast, sf, fs | 0 wrong bits | 0 | extracted decoder | met |
-| wake_up | tt, slow, fast, sf, fs | 21.69 ns at slow | at most 30 ns | extracted decoder | met |
-| powerdown_current | fast | 0.046 uA | at most 1.5 uA | extracted decoder | met |
+| function_typical | tt | 0 wrong bits | 0 | extracted array and decoder | met |
+| read_access | tt, slow, fast, sf, fs | 2.324 ns at slow | at most 4.0 ns | extracted array and decoder | met |
+| march | tt, slow, fast, sf, fs | 0 wrong bits | 0 | extracted array and decoder | met |
+| wake_up | tt, slow, fast, sf, fs | 21.95 ns at slow | at most 30 ns | extracted array and decoder | met |
+| powerdown_current | fast | 0.054 uA | at most 1.5 uA | extracted array and decoder | met |
 | write_margin | slow, 100 samples | 388.6 mV | at least 150 mV | schematic cell | met |
-| hold_margin | fast at 1.62 V, 100 samples | 568.0 mV | at least 350 mV | schematic cell | met |
-| active_power | tt | 0.783 mW | at most 0.8 mW | extracted decoder | met |
-| read_access_stretch | tt | 1.426 ns | at most 2.5 ns | extracted decoder | met |
-| march_150 | tt | 0 wrong bits | 0 | extracted decoder | met |
-| read_wordline_delay | tt, slow, fast | 0.714 ns at slow | at most 0.8 ns | extracted decoder | met |
+| hold_margin | fast at 1.62 V, 100 samples | 567.9 mV | at least 350 mV | schematic cell | met |
+| active_power | tt | 0.885 mW | at most 0.8 mW | extracted array and decoder | missed, pending |
+| read_access_stretch | tt | 1.548 ns | at most 2.5 ns | extracted array and decoder | met |
+| march_150 | tt | 0 wrong bits | 0 | extracted array and decoder | met |
+| read_bitline_delay | tt, slow, fast | 0.423 ns at slow | at most 0.5 ns | extracted array | met |
+| read_wordline_delay | tt, slow, fast | 0.740 ns at slow | at most 0.8 ns | extracted decoder | met |
 | sequencer_sequence | tt, slow, fast | 0 wrong levels | 0 | kit cells | met |
 | cell_leakage | fast | 0.104 nA | at most 3.1 nA | schematic cell | met |
-| replica_margin | tt, 30 samples | 185.6 ps | at least 10 ps | extracted decoder | met |
-| unselected_read_wordline | tt, 30 samples | 1.90 mV | at most 200 mV | extracted decoder | met |
-| model_agreement | tt, slow, fast, sf, fs | 4.38% at sf | at most 15% | model against extracted decoder | met |
+| replica_margin | tt, 30 samples | 182.7 ps | at least 10 ps | extracted decoder | met |
+| unselected_read_wordline | tt, 30 samples | 1.85 mV | at most 200 mV | extracted decoder | met |
+| replica_mismatch | slow, 30 samples | 289.0 ps | at least 200 ps | extracted decoder, schematic columns | met |
+| active_power_worst_pattern | tt | 0.909 mW | at most 0.8 mW | extracted array and decoder | missed, pending |
+| model_agreement | tt, slow, fast, sf, fs | 2.93% at sf | at most 15% | model against extracted array and decoder | met |
 | logic_bench | none | 0 failures | 0 | model and sequencer RTL | met |
 | logic_reset | none | 0 unknowns | 0 | model and sequencer RTL | met |
 | flow_violations | none | 0 | 0 | routed sequencer | met |
@@ -86,47 +89,45 @@ corner with its margin.
 | flow_slack_fast | fast Liberty | 0.1082 ns | at least 0 | routed sequencer | met |
 | sequencer_leakage | fast Liberty | 374.44 nW | reported only | routed sequencer | stretch |
 
-read_wordline_delay belongs to `signoff/read_decoder.toml`, which also found no DRC
-error in Magic or KLayout and an LVS match in netgen, and gave 0.494 ns at tt and
-0.392 ns at fast (`doc/layout.rst`). The planted faults are all caught.
+read_bitline_delay belongs to `signoff/array.toml` and read_wordline_delay to
+`signoff/read_decoder.toml`. Both found no DRC error in Magic or KLayout and an LVS
+match in netgen, for each block alone and, in the decoder's configuration, for the two
+abutted (`doc/layout.rst`). replica_mismatch and active_power_worst_pattern are the
+project's own rows. The first puts mismatch between the replica column and two data
+columns at the ends of the wordline, and the second holds the locked active-power limit
+at the worst pattern that a busy DSP can make. The planted faults are all caught.
 
 | fault | slip | caught by |
 |---|---|---|
 | bitcell_short_pullup | one bitcell pull-up at minimum length | cell_leakage, 3.73 nA |
-| header_bank_narrow | strong header bank 16 um wide for 160 um | model_agreement, 15.7 to 23.4% |
+| header_bank_narrow | strong header bank 16 um wide for 160 um | model_agreement, 15.0 to 26.1% |
 | sequencer_clamp_early | clamps and GUARD released at the edge that turns the strong headers on | logic_bench, 16 failures |
-| row_stack_narrow | drawn row NAND stack 1.46 um for 1.64 um | LVS of rdecoder |
+| row_stack_narrow | drawn row NAND stack 1.16 um for 1.26 um | LVS of rdecoder |
+| read_stack_narrow | drawn read stack 0.38 um for 0.42 um in every cell | LVS of array |
 
-Active power holds with 17 uW to spare. Random reads and writes drew 0.739 mW and
-reads of all-ones words with writes alternating 0x0000 and 0xFFFF 0.783 mW at tt.
-The drawn decoder's wires had taken the second case over the limit, and three
-attempts on the decoder alone left it at 0.863 mW. The fourth
-(`doc/failures.rst`) stopped the write drivers fighting their own pull-ups, skewed
-the read decoder's line buffers and drivers and thinned its row gate pull-ups, left
-the write decoder one replica line and moved the read precharge after the read
-wordline's fall. Two of those were faults found on the way, a crowbar in every
-flipping write column and bitline precharge into open read stacks.
+Active power fails. In the same run, random reads and writes drew 0.814 mW, reads of
+all-ones words with writes flipping every bit 0.885 mW, and the worst pattern, with
+every address, data and RD bit of both ports flipping in every cycle, 0.909 mW. The
+signed-off tree of 49c8d38 drew 0.783 mW for the flipping data with the array's and
+the write decoder's first wire estimates. The write decoder's wires, raised to what the
+drawn read decoder shows, and the drawn array's wires, heavier than their estimates on
+every bitline and wordline, added more than the precharge, RD driver and clock trims
+took off (`doc/failures.rst`). The locked row keeps random and flipping data, and moves
+to the worst pattern once the design meets it there.
 
 ### Figures at each corner
 
-| corner | read access (ns) | model read access (ns) | wake-up (ns) | VDDP at release (mV) | VDDP lowest while asleep (mV) | GUARD after its edge (ns) | RD highest from release to first read (mV) |
-|---|---|---|---|---|---|---|---|
-| tt | 1.426 | 1.382 | 21.00 | -9.2 | -15.5 | 0.84 | 2.8 |
-| slow | 2.153 | 2.088 | 21.69 | -7.2 | -12.9 | 1.40 | 3.3 |
-| fast | 1.105 | 1.058 | 20.68 | -11.0 | -17.7 | 0.65 | 3.3 |
-| sf | 1.810 | 1.732 | 21.35 | -7.1 | -12.9 | 1.24 | 2.6 |
-| fs | 1.811 | 1.762 | 21.36 | -8.5 | -13.9 | 1.01 | 4.0 |
+| corner | read access (ns) | wake-up (ns) | read bitline delay (ns) | read wordline delay (ns) | model error (%) |
+|---|---|---|---|---|---|
+| tt | 1.548 | 21.16 | 0.249 | 0.511 | 2.38 |
+| slow | 2.324 | 21.95 | 0.423 | 0.740 | 2.38 |
+| fast | 1.175 | 20.81 | 0.174 | 0.403 | 0.31 |
+| sf | 1.949 | 21.58 | not run | not run | 2.93 |
+| fs | 1.968 | 21.57 | not run | not run | 1.82 |
 
-All from the CI run. The model's transistor reference, a shorter read of the same
-words, gave 1.424, 2.148, 1.084, 1.811 and 1.803 ns. RD stays below 5 mV from GUARD's fall to the release and from
-the release to the first read at every corner. VDDP sits up to 18 mV below VSS
-while the headers are off and the bleeder is on. We have not traced the cause, and
-at that level no junction of the periphery conducts noticeably.
-
-In the powerdown run at fast, with every address and data pin held high, VDD drew
-0.009 uA, VDDAO 0.032 uA and the pins about 0.005 uA, with VDDP at 0.17 V. A mixed
-pin pattern gave 0.036 uA in all. The cell margin runs gave write margins from
-388.6 to 625.0 mV at slow and hold margins from 568.0 to 634.9 mV at fast and
+All from the CI run. In the powerdown run at fast, with every address and data pin
+held high, VDD drew 0.009 uA and VDDAO 0.040 uA. The cell margin runs gave write margins
+from 388.6 to 625.0 mV at slow and hold margins from 567.9 to 634.9 mV at fast and
 1.62 V.
 
 ### Recorded runs
@@ -140,15 +141,17 @@ These run outside CI, and their notes name their runs.
   temperature and parasitic ranges (`doc/corners.rst`). On commit 49c8d38 all 42
   runs met their rows.
 - `make powerup` ramps the rails in either order at slow and fast
-  (`doc/powerup.rst`). On commit 49c8d38 no cell changed state and READY rose with
-  VDDP above 95% of VDD in all four runs, but with VDD first at fast the read
-  wordlines reached 0.213 V while VDDAO was still at 0 V, over the 0.2 V that the
-  run allows. That miss is listed in `signoff/pending`.
-- `make layout_plot` draws `doc/rdecoder_layout.png` from the GDS
-  (`doc/layout.rst`).
+  (`doc/powerup.rst`). On commit d226322 no cell changed state and READY rose with
+  VDDP above 95% of VDD in all four runs. With VDD first at fast, which failed
+  before, the read wordlines stayed under 0.2 V, but the drawn array's wordlines
+  follow the VDDAO ramp by coupling until the clamps switch, and reached 0.385 V,
+  0.287 V and 0.232 V in the other three runs, before any cell held data. That miss
+  is listed in `signoff/pending`.
+- `make array_plot` and `make layout_plot` draw `doc/array_layout.png` and
+  `doc/rdecoder_layout.png` from the GDS (`doc/layout.rst`).
 - `make datasheet_waves` runs the model's reference read and the wake-up bench at tt
   with their waveforms written out, and the reset-in-flight bench. On commit
-  49c8d38 all three ended with no failure, and `make datasheet_plots` drew the
+  d226322 all three ended with no failure, and `make datasheet_plots` drew the
   datasheet's curves from them and from the CI run's `values.csv`.
 
 ### Sequencer flow
@@ -192,40 +195,40 @@ slow (`doc/failures.rst`).
 
 ### Run time
 
-The CI run of commit 49c8d38 took 29.2 minutes on 8 cores and 144 core-minutes
-(8,478 s user and 154 s system time of `/usr/bin/time`), with nothing else running,
-and one whole-circuit run peaked at 2,940 MiB (3.01 GB). `.ci/run` picked seven runs
-at once for the whole-circuit configuration from the 23.5 GB available and ran the
-read decoder's configuration on the eighth core beside it. The whole-circuit
-configuration's rows took 24.1 minutes and its three planted faults 5.1 minutes
-after them, most of that in the model bench's five corners again under
-`header_bank_narrow`.
+The CI run of commit d226322 took 36.8 minutes on 8 cores and 176 core-minutes
+(10,370 s user and 184 s system time of `/usr/bin/time`), with nothing else running
+but a sampler of the available memory, and one whole-circuit run peaked at 2,949 MiB
+(3.02 GB). Both figures are over the 30-minute aim and over the 150 core-minutes of
+the landed tree of 9b2c293 on a machine of the same kind, and `signoff/pending` lists
+that.
 
-The CI run of commit 9b2c293, whose circuits and benches are those of 49c8d38, gave
-the same verdicts and every figure to the last printed digit. It took 30.4 minutes
-and 150 core-minutes (8,836 s user and 154 s system), with the rows at 25.2 minutes
-and the faults at 5.2. One run again peaked at 3.01 GB, and the machine came down to
-2.6 GB available at the fullest. The runs of 427a0c5 and bc8db97, with the same
-settings, took 29.3 and 29.8 minutes. CI sits at the 30-minute aim, over it by
-26 seconds in the last run, and `signoff/pending` lists that. At 150 core-minutes
-two cores would need about 75 minutes, inside CI's two hours. We have not run it on
-two cores.
+`.ci/run` now keeps 2,100 MiB beside the 2 GiB reserve for the extracted array's own
+runs, so it picked six whole-circuit runs at once from the 23.5 GB available, where it
+had picked seven. The array's and the read decoder's configurations ran beside them on
+one core each, and the machine came down to 3.4 GB available at the fullest. The
+whole-circuit configuration's rows took 31.6 minutes and its three planted faults
+5.1 minutes after them. `signoff run` starts the benches in the order of the
+specification's rows, so power started 17.8 minutes in and the stretch row's march150
+20.1 minutes in, and march150 set the end of the rows. The added core-minutes are the
+abutted decoder and array's LVS and extraction (about 400 s), the array's bitline
+runs (about 470 s) and the 30 replica mismatch samples (about 300 s).
 
-| bench | simulated time (ns) | wall time of one run in the CI run of 49c8d38 (s) | corners in CI |
+| bench | simulated time (ns) | wall time of one run in the CI run of d226322 (s) | corners in CI |
 |---|---|---|---|
-| march | 765 | 664 to 735 | tt, slow, fast, sf, fs |
-| march150 | 512 | 563 | tt |
-| power | 545 | 480 | tt |
-| wakeup | 225 | 182 to 198 | tt, slow, fast, sf, fs |
-| read_access | 165 | 152 to 165 | tt, slow, fast, sf, fs |
-| powerdown | 305 | 158 | fast |
-| smoke | 145 | 130 | tt |
-| model | 75 of blocks, 85 of the whole circuit | 105 to 111 | tt, slow, fast, sf, fs |
-| flow | the stock flow | 53 | none |
-| sequencer_block | 415, sequencer alone | 39 to 40 | tt, slow, fast |
+| march | 745 | 774 to 896 | tt, slow, fast, sf, fs |
+| march150 | 498 | 692 | tt |
+| power | 535 | 612 | tt |
+| wakeup | 205 | 202 to 232 | tt, slow, fast, sf, fs |
+| read_access | 145 | 161 to 179 | tt, slow, fast, sf, fs |
+| powerdown | 305 | 190 | fast |
+| smoke | 125 | 142 | tt |
+| replica_mismatch | 20, block deck | about 10 for each of 30 samples | slow |
+| bitline_block | 4, extracted array alone | 99 to 193 | tt, slow, fast |
+| flow | the stock flow | 54 | none |
 
-`signoff run` starts the benches in the order of the specification's rows, so the
-stretch row's march150 starts 14.6 minutes in and sets the end of the rows.
+Every whole-circuit bench now releases RST_N one cycle earlier than before, since the
+release is a wake-up and the first access needs only the second edge after it. That
+took 20 ns off each of them.
 
 ## Ports
 
@@ -259,8 +262,8 @@ make smoke    # builds the sequencer, writes four words and reads them back at t
 make test     # installs the Python packages and runs the script tests
 ```
 
-`make layout` draws the read decoder into `build/gds/rdecoder.gds`, and every
-simulation target draws it first. `make flow` runs the sequencer's stock flow into
+`make layout` draws the array, the read decoder and the two abutted into `build/gds/`,
+and every simulation target draws them first. `make flow` runs the sequencer's stock flow into
 `build/flow`. `make powerup`, `make crossings`, `make step_study` and
 `make datasheet_waves` make the recorded runs, and `make datasheet_plots` draws the
 datasheet's curves from a sign-off run's `values.csv` and the waveform runs. Each
@@ -268,29 +271,30 @@ whole-circuit run holds about 3 GB, so give `make crossings` a `JOBS=N` to suit 
 machine.
 
 `make smoke` prints the row `function_typical` with the count of wrong bits.
-`.ci/run` is what CI runs. It builds from source, draws the read decoder, runs
-`make test`, then `signoff run` whole on `signoff/abalone_file.toml` and, beside it
-on one core, on `signoff/read_decoder.toml`, and prints `signoff/pending`.
+`.ci/run` is what CI runs. It builds from source, draws the layouts, runs `make test`,
+then `signoff run` whole on `signoff/abalone_file.toml` and, beside it on one core
+each, on `signoff/array.toml` and `signoff/read_decoder.toml`, and prints
+`signoff/pending`.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| `cells/` | one leaf block a file, the array, both decoders and the top level |
-| `layout/` | the gdstk script that draws the read decoder |
+| `cells/` | one leaf block a file, the array, both decoders, the abutted decoder and array, and the top level |
+| `layout/` | the gdstk scripts that draw the array, the read decoder and the two abutted |
 | `rtl/`, `synth/` | the sequencer and its Yosys script |
 | `model/` | the real-number model |
 | `flow/` | the stock OpenROAD flow's settings and script for the sequencer |
 | `benches/` | ngspice decks, one a figure family, and the Icarus benches |
 | `scripts/` | netlist and bench generators, the logical-effort fit, the sequencer netlist converter, the model bench and its parameter script, the logic and flow runners, the step study, the crossings runner and the plots |
-| `signoff/` | the two configurations, the locked limits and the pending list |
-| `corners/` | the crossings configuration, which adds six corners to the main one |
+| `signoff/` | the three configurations, the locked limits and the pending list |
+| `corners/` | the crossings configuration, which adds eight corners to the main one |
 | `tests/` | script tests, their cases, and the planted faults |
-| `doc/` | the datasheet, design review, design failures, decoder sizes, the decoder layout, the step study, the crossings and the power-up runs |
+| `doc/` | the datasheet, design review, design failures, decoder sizes, the layout, the step study, the crossings and the power-up runs |
 
 `cells/array.sp`, `cells/abalone_file.sp` and the whole-circuit benches are
 generated by `scripts/make_netlists.py` and `scripts/make_benches.py`, and
 `make generated` checks that the committed copies match. The model bench's block
-deck `benches/model_blocks.sp` and its reference `benches/model_reference.sp` come
-from the same script. `doc/decoder_sizes.txt` is written by
+deck `benches/model_blocks.sp`, its reference `benches/model_reference.sp` and the
+array's `benches/bitline_block.sp` come from the same script. `doc/decoder_sizes.txt` is written by
 `scripts/logical_effort.py` (`make sizes`).
