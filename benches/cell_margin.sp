@@ -28,7 +28,9 @@ rforceqb forceqb xcell.qb 1e12
 .control
 set num_threads=1
 op
-let top = v(vdd)
+* The cell's own rail sets the start checks and the forcing range, since the bitlines
+* and the wordline swing to VDD, which may stand above or below VDDAO.
+let top = v(vddao)
 set top = "$&top"
 
 * WRITE RAMPS

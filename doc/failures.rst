@@ -473,3 +473,12 @@ both to 0 V. No cell held data yet, and none changed state after RST_N, but the 
 miss the 0.2 V that ``make powerup`` holds every wordline to. No fix has been tried. A
 clamp gate that follows VDDAO from the first few hundred millivolts, or less coupling
 to the rail, would be the places to start.
+
+Cell margin bench with the supplies apart
+-----------------------------------------
+
+At the new crossing with VDD at 1.98 V and VDDAO at 1.62 V, every cell_margin sample
+stopped with "write 0 ramp did not start from q=1" (``make crossings`` on commit
+d226322). The bench checked the cell's start state and set its hold sweeps against
+VDD, where the cell swings only to VDDAO. Both now use VDDAO, which changes nothing
+where the two rails are equal, as at every CI corner.
