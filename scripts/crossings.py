@@ -253,10 +253,10 @@ def note(results, corners, benches, rows):
                      f"{corner['temp']:g}", corner.get("res", "typ")]
                     for name, corner in corners.items()])
     lines += [
-        "The first four keep typical res and cap, as sf and fs do. The res and cap corners move only the",
-        "kit's resistor and capacitor models. The netlists hold neither, and their wire loads, estimated",
-        "or extracted from the drawn read decoder, are plain capacitors, so the last two crossings give",
-        "the figures of the slow and fast corners.",
+        "All but the two parasitic crossings keep typical res and cap, as sf and fs do. The res and cap",
+        "corners move only the kit's resistor and capacitor models. The netlists hold neither, and their",
+        "wire loads, estimated or extracted from the drawn array and read decoder, are plain capacitors,",
+        "so the two parasitic crossings give the figures of the slow and fast corners.",
         "",
     ]
 
@@ -270,8 +270,8 @@ def note(results, corners, benches, rows):
         "row fixes its own conditions, as hold_margin holds 1.62 V, the script gives the crossing's values",
         "again with ``--at``, so that the run stays on the crossing. The mismatch benches, cell_margin and",
         "decoder_mismatch, run the samples that their command gives, and every other bench runs once.",
-        "The Netlist column repeats what signoff names as schematic. Every bench that holds the read",
-        "decoder simulates its extracted netlist.",
+        "The Netlist column repeats what signoff names as schematic. Every bench that holds the array or",
+        "the read decoder simulates its extracted netlist.",
         "",
     ]
     body = []

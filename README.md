@@ -137,9 +137,13 @@ These run outside CI, and their notes name their runs.
 - `make step_study` compares transient settings against a 20 ps largest step
   (`doc/step_study.rst`). On commit 302c489, trapezoidal integration with 100 ps
   read 0.93 to 1.97% slow at the five corners and kept every cell.
-- `make crossings` runs each block's shortest bench at six crossings of the supply,
-  temperature and parasitic ranges (`doc/corners.rst`). On commit 49c8d38 all 42
-  runs met their rows.
+- `make crossings` runs each block's shortest bench at eight crossings of the supply,
+  temperature and parasitic ranges, two of them with VDD and VDDAO at opposite ends,
+  and the march at those two (`doc/corners.rst`). On commit d226322 57 of 58 runs met
+  their rows. cell_margin stopped at the crossing with VDDAO below VDD, since it
+  checked the cell against VDD. Its bench was mended in 04168c0, where both split
+  crossings' cell_margin runs met their rows. Read access was at most 2.281 ns and the
+  march lost no bit where the supplies part.
 - `make powerup` ramps the rails in either order at slow and fast
   (`doc/powerup.rst`). On commit d226322 no cell changed state and READY rose with
   VDDP above 95% of VDD in all four runs. With VDD first at fast, which failed
