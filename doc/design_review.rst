@@ -174,8 +174,10 @@ views and model and are not in this table yet. A covering run that is not built 
        periphery's nodes ride at a fraction of VDDP as it slews up.
      - serious
      - A PMOS from VDDP to each row enable's inverted node, gated by the VDDAO
-       rail, holds both row enables low while VDDAO is down. On the drawn array
-       the peak fell below 0.2 V with or without it (``doc/failures.rst``).
+       rail, holds both row enables low while VDDAO is down. That case now stays
+       under 0.2 V, but the drawn array's wordlines follow the VDDAO ramp by
+       coupling until the clamps switch, and three runs miss, listed in
+       ``signoff/pending``.
      - ``make powerup`` at slow and fast in both rail orders, highest read and
        write wordline, ``doc/powerup.rst``
    * - R16
