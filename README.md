@@ -217,6 +217,12 @@ specification's rows, so power started 17.8 minutes in and the stretch row's mar
 abutted decoder and array's LVS and extraction (about 400 s), the array's bitline
 runs (about 470 s) and the 30 replica mismatch samples (about 300 s).
 
+The CI run of commit 1ac6d4e, whose circuits and benches are those of d226322 but for
+the cell margin bench's reference rail, which is the same at every CI corner, gave the
+same verdicts and `values.csv` to the last printed digit. It took 39.9 minutes and
+190 core-minutes (11,254 s user and 176 s system), with the rows at 34.2 minutes and
+the faults at 5.5.
+
 | bench | simulated time (ns) | wall time of one run in the CI run of d226322 (s) | corners in CI |
 |---|---|---|---|
 | march | 745 | 774 to 896 | tt, slow, fast, sf, fs |
