@@ -174,19 +174,26 @@ def clock_source(bench):
             f"rclk clk_source clk {SOURCE_OHMS}"]
 
 
+def cell_node(row, bit, node="q", array="xdut.xarray"):
+    """A cell's storage node in the extracted array, which is flat, so x1/n reads x1_n.
+
+    row and bit may be ngspice loop variables such as {$row}.
+    """
+    return f"{array}.xcell_{row}_{bit}_{node}"
+
+
 def cell_states(contents):
     """Initial cell states, so that no latch starts metastable."""
     lines = []
     for row in range(WORDS):
         for bit in range(BITS):
             q, qb = ("{vddao}", "0") if (contents[row] >> bit) & 1 else ("0", "{vddao}")
-            lines.append(f".ic v(xdut.xarray.xcell_{row}_{bit}_q)={q} "
-                         f"v(xdut.xarray.xcell_{row}_{bit}_qb)={qb}")
+            lines.append(f".ic v({cell_node(row, bit)})={q} v({cell_node(row, bit, 'qb')})={qb}")
     return lines
 
 
 def cell_nodes():
-    return [f"v(xdut.xarray.xcell_{row}_{bit}_q)" for row in range(WORDS) for bit in range(BITS)]
+    return [f"v({cell_node(row, bit)})" for row in range(WORDS) for bit in range(BITS)]
 
 
 def frame(bench, supplies=None, extra_saves=(), extra_devices=(), start=None):
@@ -251,7 +258,7 @@ def cell_checks(contents):
              "let cell_failures = 0",
              f"foreach row {ROW_INDICES}",
              "  let rest = final_words[$row]"]
-    lines += bit_loop(["let q = v(xdut.xarray.xcell_{$row}_{$bit}_q)",
+    lines += bit_loop([f"let q = v({cell_node('{$row}', '{$bit}')})",
                        "let cell_failures = cell_failures + ((q[length(q)-1] gt half) ne expected)"])
     lines += ["end",
               "let failures = failures + cell_failures",
@@ -621,7 +628,7 @@ def powerup(first):
     for row in range(WORDS):
         for bit in range(BITS):
             node = "q" if (offsets[row] >> bit) & 1 else "qb"
-            start.append(f".ic v(xdut.xarray.xcell_{row}_{bit}_{node})=0.1")
+            start.append(f".ic v({cell_node(row, bit, node)})=0.1")
 
     masks = " ".join("1" if row in written else "0" for row in range(WORDS))
     data = " ".join(str(written.get(row, 0)) for row in range(WORDS))
@@ -633,9 +640,9 @@ def powerup(first):
               f"foreach row {ROW_INDICES}",
               "  let rest = written_words[$row]"]
     states += bit_loop([
-        "let q = v(xdut.xarray.xcell_{$row}_{$bit}_q)",
-        f"meas tran settled_q find v(xdut.xarray.xcell_{{$row}}_{{$bit}}_q) at={settled:.3f}n",
-        f"meas tran settled_qb find v(xdut.xarray.xcell_{{$row}}_{{$bit}}_qb) at={settled:.3f}n",
+        f"let q = v({cell_node('{$row}', '{$bit}')})",
+        f"meas tran settled_q find v({cell_node('{$row}', '{$bit}')}) at={settled:.3f}n",
+        f"meas tran settled_qb find v({cell_node('{$row}', '{$bit}', 'qb')}) at={settled:.3f}n",
         "let unresolved = unresolved + (abs(settled_q - settled_qb) lt half)",
         "let want = written[$row]*expected + (1 - written[$row])*(settled_q gt half)",
         "let cell_failures = cell_failures + ((q[length(q)-1] gt half) ne want)"])
@@ -668,7 +675,7 @@ def powerup(first):
              'echo "vddp_before_release_v = $&vddp_settled"',
              'echo "failures = $&failures"']
     saves = ["v(vdd)"] + [f"v({line})" for line in wordlines] + [
-        f"v(xdut.xarray.xcell_{row}_{bit}_qb)" for row in range(WORDS) for bit in range(BITS)]
+        f"v({cell_node(row, bit, 'qb')})" for row in range(WORDS) for bit in range(BITS)]
     lines = frame(bench, supplies=supplies, extra_saves=saves, start=start)
     return deck(lines + control(bench, body, states=states))
 
@@ -896,10 +903,11 @@ def bitline_block():
               "* CELL STATES", f"* Row {READ_ROW} holds a 1 in every column and every other row a 0."]
     for row in range(WORDS):
         q, qb = ("{vddao}", "0") if row == READ_ROW else ("0", "{vddao}")
-        lines += [f".ic v(xarray.xcell_{row}_{bit}_q)={q} v(xarray.xcell_{row}_{bit}_qb)={qb}" for bit in range(BITS)]
+        lines += [f".ic v({cell_node(row, bit, array='xarray')})={q} v({cell_node(row, bit, 'qb', 'xarray')})={qb}"
+                  for bit in range(BITS)]
     saves = " ".join(f"xsense{bit}.so" for bit in range(BITS))
     lines += ["", ".control", "set num_threads=1", f"save vddao rwl{READ_ROW} pre_n {saves}"]
-    lines += ["save " + " ".join(f"xarray.xcell_{row}_{bit}_q" for bit in range(BITS)) for row in range(WORDS)]
+    lines += ["save " + " ".join(cell_node(row, bit, array="xarray") for bit in range(BITS)) for row in range(WORDS)]
     lines += ["",
               "* A 10 ps largest step reads about 1% slow of a 2 ps one at slow, for a third of the time.",
               "tran 2p 4n 0 10p",
@@ -926,7 +934,7 @@ def bitline_block():
               "let wrong = 0"]
     lines += [f"foreach row {ROW_INDICES}",
               f"  foreach bit {BIT_INDICES}",
-              "    let q = v(xarray.xcell_{$row}_{$bit}_q)",
+              f"    let q = v({cell_node('{$row}', '{$bit}', array='xarray')})",
               f"    let wrong = wrong + ((q[length(q)-1] gt half_array) ne ($row eq {READ_ROW}))",
               "  end",
               "end"]
