@@ -19,7 +19,9 @@ PD_LAUNCH_NS = 0.3   # PD and RST_N change just after an edge
 SAMPLE_BEFORE_NS = 0.5
 CELL_SEED = 11
 POWER_SEED = 5
-POWER_CYCLES = 12   # averaged in each power pattern, an even count for the two-cycle patterns
+RANDOM_CYCLES = 12    # averaged over the random pattern
+TOGGLE_CYCLES = 8     # one whole period of the data-flipping pattern's read addresses
+WORST_CYCLES = 4      # two periods of the worst pattern
 
 # TRANSIENT SETTINGS
 # Chosen by the step study in doc/step_study.rst against a 20 ps largest step.
@@ -550,7 +552,8 @@ def power():
     set to all ones and all zeros, and the worst pattern reads them in turn while the
     writes alternate word 5 with 0xFFFF and word 10 with 0x0000, so every address bit,
     every data bit and every RD bit of both ports flips in each cycle. Each window opens
-    one cycle into its pattern, so that every cycle counted follows one of the pattern.
+    one cycle into its pattern, so that every cycle counted follows one of the pattern,
+    and the two periodic patterns are averaged over whole periods only.
     """
     bench = Bench("abalone_file active power, both ports busy at 100 MHz")
     power_up(bench)
@@ -561,7 +564,7 @@ def power():
 
     # RANDOM
     random_start = len(bench.cycles) + 1
-    for _ in range(POWER_CYCLES + 1):
+    for _ in range(RANDOM_CYCLES + 1):
         read_word = int(generator.integers(0, WORDS))
         write_word = int(generator.integers(half_words, WORDS))
         while write_word == read_word:
@@ -570,22 +573,23 @@ def power():
 
     # DATA FLIPPING
     toggle_start = len(bench.cycles) + 1
-    for i in range(POWER_CYCLES + 1):
+    for i in range(TOGGLE_CYCLES + 1):
         bench.read_write(i % half_words, half_words + i % half_words, ALL_ONES if i % 2 else 0x0000)
 
     # WORST PATTERN
     bench.read_write(WORDS - 1, 0, ALL_ONES)
     bench.read_write(0, WORDS - 1, 0x0000)
     worst_start = len(bench.cycles) + 1
-    for i in range(POWER_CYCLES + 1):
+    for i in range(WORST_CYCLES + 1):
         if i % 2:
             bench.read_write(WORDS - 1, 10, 0x0000)
         else:
             bench.read_write(0, 5, ALL_ONES)
     bench.add(1)
 
-    windows = {case: (first, first + POWER_CYCLES)
-               for case, first in (("random", random_start), ("toggle", toggle_start), ("worst", worst_start))}
+    windows = {"random": (random_start, random_start + RANDOM_CYCLES),
+               "toggle": (toggle_start, toggle_start + TOGGLE_CYCLES),
+               "worst": (worst_start, worst_start + WORST_CYCLES)}
     body = []
     for case, (first, last) in windows.items():
         begin, end = bench.edge(first), bench.edge(last)
