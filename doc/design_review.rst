@@ -214,7 +214,9 @@ views and model and are not in this table yet. A covering run that is not built 
      - serious
      - Both blocks keep 0.7 um clear of the shared edge except the read
        wordlines, with VSS on the same rails, and the wells stand 6 um apart.
-       The decoder's line strips are not yet stacked beside the rows.
+       The decoder's strips now stand in one stack beside its rows, so it is as
+       tall as the rows and its clock and predecode lines lost about a quarter
+       of their wire.
      - DRC and LVS of ``read_core``, the decoder abutted to the array, in
        ``signoff/read_decoder.toml``
    * - R20

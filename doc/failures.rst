@@ -482,3 +482,17 @@ stopped with "write 0 ramp did not start from q=1" (``make crossings`` on commit
 d226322). The bench checked the cell's start state and set its hold sweeps against
 VDD, where the cell swings only to VDDAO. Both now use VDDAO, which changes nothing
 where the two rails are equal, as at every CI corner.
+
+Stacked decoder strips
+----------------------
+
+Two DRC errors came up while the read decoder's strips were restacked beside its rows,
+both in ``signoff run signoff/read_decoder.toml`` on the working tree before the
+restack was committed.
+
+- Where two line pairs' VSS edges face each other 0.14 um apart, each rail's via pad on
+  the VSS input line came 0.12 um from the other's, under the met1 spacing. One via now
+  serves both rails, with the gap beside it filled in met1.
+- The four group B columns share one met2 track. pb3 jogged to the height nearest its
+  strip, which left its column end 0.08 um from pb2's. Each output now jogs to the
+  crossing height toward the rest of its column.

@@ -81,9 +81,8 @@ The array abuts the decoder's right edge, wordline on wordline.
 The two blocks' VSS rails therefore do not meet at the edge. The level above joins them,
 and ``signoff/read_decoder.toml`` says so with ``joined = ["vss"]`` on ``read_core``.
 The array's right edge keeps the same clearance for the write decoder, crossed only by
-the write wordlines. The decoder is twice the rows' height, and its line strips are to
-be stacked beside the rows when the macro is assembled, which is listed in
-``signoff/pending``.
+the write wordlines. The decoder's strips stand beside its rows and within their height,
+so the pair is as tall as the rows.
 
 Read decoder
 ------------
@@ -96,19 +95,41 @@ The plot comes from ``make layout_plot`` and names the commit that drew it.
 Floor plan
 ~~~~~~~~~~
 
-- Group A lies below the rows. The strip next to the rows holds the row enable: the
-  replica sense, the WLEN gate and driver and the replica line's four row-gate loads.
-  Lines 3 to 0 follow, and the replica line sits in the strip farthest from the rows.
-- Group B's four lines lie above the rows, so both groups' lines run the height of the
-  rows and no group is far from them.
-- Every predecode line, the replica line and WLEN leave their strips on met2 columns
-  between the groups and the rows, and run along the rows. The replica column starts
-  farther out than any line and runs to the far end of the rows, so its wire is at least
-  as long as the longest predecode line's, and it carries the same four row-gate loads.
+The decoder is 61.2 um wide and 44.0 um tall, the height of its 16 rows with their outer
+rails. From the left it holds the input lines, the ten strips in one stack, the output
+jogs, and the rows. The row cell's bus region, left of its devices, carries the two
+supply straps and the columns.
+
+- The eight predecode lines stand in mirrored pairs that share their VDDP rail and
+  their n-well. Ten strips at the 4.7 um group pitch would stand 46.7 um tall, and the
+  pairs bring the stack to 43.9 um. Facing VSS edges stand 0.14 um apart, which keeps
+  the wells 1.38 um apart.
+- Each group B line stands as near as it can to the four rows that it selects, so its
+  column spans little more than those rows, 6.9 to 8.1 um, and the four columns share
+  one track. Each group A line reaches a row in every quarter, so its column spans
+  twelve rows wherever its strip stands, and the A lines fill the places between.
+- The row enable and the replica line take no address and stand on top, so each
+  literal ends at the highest strip that uses it.
+- Every input enters on a met2 line labelled at the bottom edge, and each line ends at
+  its last via. VSS and VDDP run next to the strips, so the strip rails cross no other
+  input. ph and pre_n reach every strip and switch in every cycle, so they come next,
+  and their stubs cross only the two supply lines.
+- The strips' outputs cross the bus region on met1 at 0.96 um or 1.76 um within a row,
+  halfway between the row's own tracks, where no rail or stub of a row lies. Each output
+  jogs on met1, just before the rows, to the nearest such height toward the rest of its
+  column.
+- The replica column runs from the replica strip down past the row enable until it is
+  as long as the longest predecode column, 33.0 um, and it carries the same four
+  row-gate loads, in the enable strip.
 - The row cell is drawn once and placed 16 times. The level above drops each row's vias
-  onto its own pa and pb columns and draws the short stubs to them.
-- The address literals, ph, pre_n, en, vddp and vss come in on met2 lines at the left,
-  labelled at the bottom edge. The clamp line runs down the rows over the clamps.
+  onto its own pa and pb columns and draws the short stubs to them. The clamp line runs
+  down the rows over the clamps.
+- Two wires join the strips' supplies to the rows'. The bottom strip's VSS rail runs on
+  into row 0's. The top strip's VDDP rail climbs to met2 before the rows, since row 15's
+  VSS rail lies at the same height in the bus region, and meets the VDDP strap.
+
+The row enable strip is 27.4 um wide against the line strips' 17.1 um, and it sets where
+the rows start, so the line strips' outputs cross about 10 um of empty space on met1.
 
 One replica line serves both groups, since every predecode line is the same gate with
 the same load. The first drawing kept a second replica and row enable in group B, as
@@ -118,10 +139,11 @@ Strips
 ~~~~~~
 
 Every device sits in a band between a VSS rail along the bottom of its strip and a VDDP
-rail along the top, with its gate contacts below the band. Gates and source and drain
-regions sit at a 0.70 um pitch, a little wider than the rules need, so that a gate's
-local interconnect can run up over the gate to whichever met1 track carries its net.
-Each strip's nets run on horizontal met1 tracks, at most one net a track, and the
+rail along the top, with its gate contacts below the band. The line strip's n-well runs
+up to its VDDP edge, where the mirrored strip of its pair meets it. Gates and source and
+drain regions sit at a 0.70 um pitch, a little wider than the rules need, so that a
+gate's local interconnect can run up over the gate to whichever met1 track carries its
+net. Each strip's nets run on horizontal met1 tracks, at most one net a track, and the
 script stops if two nets on one track would touch.
 
 The rows hold fingers up to 1.65 um tall to keep the 2.72 um pitch. The group strips
@@ -137,7 +159,9 @@ gates of 16 cells and the replica stack, 0.42 um each, and 21.8 fF of wire in th
 abutted pair, 19.7 fF of it in the array and 7.4 fF of that coupled to the write
 wordline of the same row. That is 32.5 fF in all, against the 34.1 fF of 16 gates of
 1.0 um and 10 fF that the row driver was first sized for, so the row driver keeps its
-size. Five stages depart from the script's sizes.
+size. The stacked floor plan left the wordlines as they were and lightened the
+predecode lines, the replica line, ph and pre_n, and the sizes stay as they were fitted.
+Five stages depart from the script's sizes.
 
 .. list-table::
    :header-rows: 1
@@ -175,10 +199,12 @@ size. Five stages depart from the script's sizes.
 Checks and figures
 ------------------
 
-The figures below come from the CI run of commit d226322, whose ``signoff run
-signoff/array.toml`` and ``signoff run signoff/read_decoder.toml`` both ended in
-``SIGNOFF PASS``. Both rows are on the extracted netlists, capacitance only, so the
-16 columns of the array land within 1 ps of each other.
+The array's figures come from the CI run of commit d226322, whose ``signoff run
+signoff/array.toml`` ended in ``SIGNOFF PASS``. The read decoder's and the abutted
+pair's come from ``signoff run signoff/read_decoder.toml`` on the working tree after
+commit c0aa9a5, with the strips stacked beside the rows, which ended in ``SIGNOFF
+PASS``. Both rows are on the extracted netlists, capacitance only, so the 16 columns of
+the array land within 1 ps of each other.
 
 .. list-table::
    :header-rows: 1
@@ -193,12 +219,12 @@ signoff/array.toml`` and ``signoff run signoff/read_decoder.toml`` both ended in
      - no error
    * - LVS, netgen against the schematic
      - match, 2,080 devices
-     - match
-     - match, VDDP and VDDAO apart
+     - match, 243 devices
+     - match, 2,323 devices, VDDP and VDDAO apart
    * - area (um2)
      - 4,012
-     - 5,614
-     - 13,954
+     - 2,692
+     - 6,712
    * - planted fault
      - ``read_stack_narrow``, the read stack drawn 0.38 um for 0.42 um, caught by LVS
      - ``row_stack_narrow``, the row NAND stack drawn 1.16 um for 1.26 um, caught by
@@ -221,24 +247,25 @@ signoff/array.toml`` and ``signoff run signoff/read_decoder.toml`` both ended in
      - 0.174 ns
    * - read_wordline_delay, read phase to the selected read wordline
      - 0.8 ns
-     - 0.511 ns
-     - 0.740 ns
-     - 0.403 ns
+     - 0.501 ns
+     - 0.725 ns
+     - 0.396 ns
 
 ``bitline_block`` drives row 15 of the extracted array through a row driver of the
 drawn size, loads every column with its ``precharge_sense``, and prints its figure only
 when every crossing was found and all 256 cells kept their states. Its 10 ps largest
 step reads about 1% slow of a 2 ps one at slow (0.423 against 0.418 ns in ``signoff
 sim`` of the deck at slow on the working tree before commit daaf34e). ``decoder_block`` loads each read wordline with
-the 17 access gates and the array's 19.7 fF.
+the 17 access gates and the array's 19.7 fF. With group B above the rows, in the CI run
+of d226322, the decoder was 5,614 um2 and read_wordline_delay read 0.511, 0.740 and
+0.403 ns.
 
 Extracted wire capacitance
 --------------------------
 
-``signoff extract`` of each configuration gave these totals for each net's wire,
-coupling included, beside the estimates that the schematic carried. The array's come
-from commit daaf34e and the decoder's from commit 49c8d38, whose wires the later
-changes left in place.
+``signoff extract`` of each configuration gave these totals for each net's wire, the
+sum of its capacitors with every coupling counted to ground, beside the estimates that
+the schematic carried. The array's come from commit daaf34e.
 
 .. list-table::
    :header-rows: 1
@@ -261,15 +288,48 @@ changes left in place.
    * - WBL and WBLB
      - 5
      - 8.1 and 9.1 to 9.2
+
+The decoder's come from the same working tree as its sign-off run, beside the earlier
+floor plan of commit c0aa9a5, with group A and the row enable below the rows and group
+B above them. The rows are the same cells in both, so WLEN, which reaches a row gate in
+every row along a track beside the VSS rail, keeps nearly all of its wire.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - estimate (fF)
+     - groups below and above (fF)
+     - stacked beside the rows (fF)
    * - WLEN
      - 6
-     - 33.8
-   * - predecode lines
+     - 33.7
+     - 33.3
+   * - pa0 to pa3
      - 6
-     - 17.8 to 26.9
+     - 20.9 to 22.8
+     - 18.0 to 18.7
+   * - pb0 to pb3
+     - 6
+     - 17.6 to 26.6
+     - 15.8 to 16.5
    * - replica line
      - 6
      - 21.4
+     - 16.1
    * - ph and pre_n
      - none
-     - 35.6 and 36.7
+     - 35.6 and 36.8
+     - 20.3 and 26.3
+   * - a0, a0b, a1, a1b
+     - none
+     - 6.3 to 7.5
+     - 6.8 to 8.3
+   * - a2, a2b, a3, a3b
+     - none
+     - 12.9 to 17.1
+     - 6.7 to 8.8
+   * - en and clamp
+     - none
+     - 8.9 and 14.5
+     - 8.1 and 12.2

@@ -183,7 +183,7 @@ class Strip:
 
     # FINISH
 
-    def finish(self, right=None, well_full_height=False, clearance=0.0):
+    def finish(self, well_full_height=False, well_to_vddp=False, clearance=0.0):
         """Draws implants, wells, rails and tracks, and returns the strip's width.
 
         With a clearance, the strip's right edge lies that far beyond its last implant, the
@@ -192,7 +192,7 @@ class Strip:
         if clearance:
             width = snap(self.x + IMPLANT_OVER_DIFF + clearance)
         else:
-            width = snap((right if right is not None else self.x) + 0.4)
+            width = snap(self.x + 0.4)
         low, high = DIFF_BOTTOM - 0.18, DIFF_BOTTOM + self.tallest + 0.18
 
         # implants, split halfway between pieces of other kinds
@@ -215,7 +215,7 @@ class Strip:
                 runs.append([x0, x1, kind == "p"])
         for x0, x1, is_p in runs:
             if is_p:
-                bottom, top = (0, self.height) if well_full_height else (low, high)
+                bottom, top = (0, self.height) if well_full_height else (low, self.height if well_to_vddp else high)
                 box(self.cell, NWELL, x0 - WELL_OVER_PDIFF, bottom, x1 + WELL_OVER_PDIFF, top)
 
         # A shared rail sits on the cell edge, half in the mirrored neighbour.
@@ -305,92 +305,104 @@ def enable_cell():
 
 
 # FLOOR PLAN
-# Group A sits below the rows and group B above them, so that both groups' lines run the
-# height of the rows, and the row enable starts at the rows' edge. The replica line starts
-# in the strip farthest from the rows, so it is as long as the longest predecode line.
+# The strips stand in one stack left of the rows and within their height. The eight
+# predecode lines go in mirrored pairs that share their vddp rail and well, which is what
+# lets the stack fit. Each group B line sits as near as it can to the four rows that it
+# selects, so its column spans little more than those rows, and the four share one track.
+# Each group A line reaches a row in every quarter anyway and fills a place between. The
+# row enable and the replica line take no address and go on top, so the literals stay
+# short. Every input enters at the bottom edge. The supplies, then ph and pre_n, run
+# nearest the strips, since they reach every strip.
 
-INPUTS = ["vss", "vddp", "ph", "pre_n", "en", "a0", "a0b", "a1", "a1b", "a2", "a2b", "a3", "a3b"]
-COLUMNS = ["pb0", "pb1", "pb2", "pb3", "replica", "pa0", "pa1", "pa2", "pa3", "wlen"]
+INPUTS = ["en", "a0", "a0b", "a1", "a1b", "a2", "a2b", "a3", "a3b", "pre_n", "ph", "vss", "vddp"]
+COLUMNS = ["pb", "replica", "pa0", "pa1", "pa2", "pa3", "wlen"]
 LITERALS = [("", ""), ("b", ""), ("", "b"), ("b", "b")]
-ROW_TO_GROUPS = 0.4
+STACK = [("pb0", "pa0"), ("pa1", "pb1"), ("pa2", "pa3"), ("pb2", "pb3"), ("enable",), ("replica",)]
+# Facing vss edges stand a met1 space apart, which leaves their wells 1.38 um apart. A
+# vddp edge facing a vss edge keeps GROUP_PITCH.
+VSS_EDGE_GAP = 0.14
+
+# Strip outputs cross the rows' bus region on met1 only at these heights within a row,
+# halfway between the row's own tracks, where no rail or stub of any row can meet them.
+CROSSINGS = [0.96, 1.76]
 
 
-def links(strip, group, which):
+def links(name):
     """The input lines and columns that one strip's tracks meet."""
-    if which == "enable":
+    if name == "enable":
         return {"en": "en", "ph": "ph", "rep": "replica", "wlen": "wlen"}
-    if which == "replica":
+    if name == "replica":
         return {"ax": "vddp", "ay": "vss", "ph": "ph", "pre_n": "pre_n", "out": "replica"}
-    low, high = ("0", "1") if group == "a" else ("2", "3")
-    first, second = LITERALS[which]
-    return {"ax": f"a{low}{first}", "ay": f"a{high}{second}", "ph": "ph", "pre_n": "pre_n", "out": f"p{group}{which}"}
+    low, high = ("0", "1") if name[1] == "a" else ("2", "3")
+    first, second = LITERALS[int(name[2])]
+    return {"ax": f"a{low}{first}", "ay": f"a{high}{second}", "ph": "ph", "pre_n": "pre_n", "out": name}
+
+
+def column_of(net):
+    return "pb" if net.startswith("pb") else net
+
+
+def stack(top):
+    """Each strip's name, lower edge and mirroring, with the stack's top edge at top."""
+    placed, y = [], 0.0
+    for item in STACK:
+        if placed:
+            y += VSS_EDGE_GAP if placed[-1][2] else GROUP_PITCH - GROUP_HEIGHT
+        placed.append((item[0], y, False))
+        y += GROUP_HEIGHT
+        if len(item) == 2:
+            # the pair's two vddp rails lie on one another
+            y -= RAIL
+            placed.append((item[1], y, True))
+            y += GROUP_HEIGHT
+    return [(name, snap(y0 + top - y), mirrored) for name, y0, mirrored in placed]
+
+
+def crossing(y0, y):
+    """The crossing height nearest y, a track and a space clear of the rails of the strip at y0."""
+    clear = RAIL + 0.14 + TRACK_WIDTH
+    low, high = y0 + clear, y0 + GROUP_HEIGHT - clear
+    heights = [ROW_HEIGHT * n + local for n in range(-1, 20) for local in CROSSINGS]
+    return min((h for h in heights if low <= h <= high), key=lambda h: abs(h - y))
 
 
 def draw():
     library = gdstk.Library("abalone_file", unit=1e-6, precision=5e-9)
     top = gdstk.Cell("rdecoder")
     line, enable = line_cell(), enable_cell()
-
-    # columns left to right
-    x_input = {name: 0.3 + LINE_PITCH * k for k, name in enumerate(INPUTS)}
-    group_x = x_input[INPUTS[-1]] + 0.6
-    strap_x = group_x + max(line.x, enable.x) + 0.6
-    x_strap = {"vss": strap_x, "vddp": strap_x + LINE_PITCH}
-    x_column = {name: strap_x + 2 * LINE_PITCH + LINE_PITCH * k for k, name in enumerate(COLUMNS)}
-    group_right = x_column[COLUMNS[-1]] + 0.4 - group_x
-    for strip in (line, enable):
+    for strip, outputs in ((line, ["out"]), (enable, ["rep", "wlen"])):
         for net in ("ax", "ay", "ph", "pre_n", "en"):
             if net in strip.tracks:
                 strip.extend(net, 0.145)
-        for net in ("out", "rep", "wlen"):
-            if net in strip.tracks:
-                strip.extend(net, group_right - 0.145)
-        strip.finish(right=group_right - 0.4)
-    row_x = strap_x - 0.6
+        for net in outputs:
+            strip.extend(net, snap(strip.x + 0.4) - 0.145)
+    line.finish(well_to_vddp=True)
+    enable.finish()
+
+    # columns left to right
+    # Input lines, the strips, two jogs, then the row cell, whose bus region holds the
+    # supply straps and the columns.
+    x_input = {name: 0.3 + LINE_PITCH * k for k, name in enumerate(INPUTS)}
+    group_x = x_input[INPUTS[-1]] + 0.6
+    x_jog = {"rep": group_x + enable.width + 0.4}
+    x_jog["out"] = x_jog["wlen"] = x_jog["rep"] + 0.6
+    row_x = x_jog["out"] + 0.5
+    x_strap = {"vddp": row_x + 0.5, "vss": row_x + 0.5 + LINE_PITCH}
+    x_column = {name: x_strap["vss"] + LINE_PITCH * (k + 1) for k, name in enumerate(COLUMNS)}
     row = row_cell(x_column[COLUMNS[-1]] + 0.6 - row_x)
     library.add(line.cell, enable.cell, row.cell, top)
-
-    # group A from the rows down, the rows, then group B from the rows up
-    order_a = [(enable, "enable")] + [(line, k) for k in (3, 2, 1, 0)] + [(line, "replica")]
-    order_b = [(line, k) for k in (3, 2, 1, 0)]
-    rows_y = len(order_a) * GROUP_PITCH + ROW_TO_GROUPS
-    rows_top = rows_y + 16 * ROW_HEIGHT
-    placed = [(strip, "a", which, (len(order_a) - 1 - k) * GROUP_PITCH) for k, (strip, which) in enumerate(order_a)]
-    placed += [(strip, "b", which, rows_top + ROW_TO_GROUPS + 0.2 + k * GROUP_PITCH)
-               for k, (strip, which) in enumerate(order_b)]
-    height = placed[-1][3] + GROUP_HEIGHT
+    rows_top = 16 * ROW_HEIGHT
     reach = {}
 
     def meet(name, y):
         low, high = reach.get(name, (y, y))
         reach[name] = (min(low, y), max(high, y))
 
-    for strip, group, which, y0 in placed:
-        top.add(gdstk.Reference(strip.cell, (group_x, y0)))
-        for net in ("vss", "vddp"):
-            y = y0 + (RAIL / 2 if net == "vss" else GROUP_HEIGHT - RAIL / 2)
-            box(top, MET1, x_input[net] - 0.16, y - RAIL / 2, group_x + 0.5, y + RAIL / 2)
-            via(top, x_input[net], y)
-            via(top, x_strap[net], y)
-            meet(net, y)
-        for net, target in links(strip, group, which).items():
-            y = y0 + strip.tracks[net]
-            x = x_input.get(target, x_column.get(target))
-            if x < group_x:
-                box(top, MET1, x - 0.16, y - TRACK_WIDTH / 2, group_x + 0.5, y + TRACK_WIDTH / 2)
-            via(top, x, y)
-            meet(target, y)
-
-    # input lines from their labels to their last via
-    for name, x in x_input.items():
-        box(top, MET2, x - LINE_WIDTH / 2, 0, x + LINE_WIDTH / 2, reach.pop(name)[1] + 0.16)
-        label(top, name, x, 0.3, MET2_LABEL)
-
     # rows, mirrored in pairs so that neighbours share a rail
     # Each row's inputs reach left only as far as their own columns.
     clamp_x = row_x + row.gates["clamp"][0]
     for k in range(16):
-        y0 = rows_y + ROW_HEIGHT * k
+        y0 = ROW_HEIGHT * k
         mirrored = k % 2 == 1
         if mirrored:
             top.add(gdstk.Reference(row.cell, (row_x, y0 + ROW_HEIGHT), x_reflection=True))
@@ -401,7 +413,7 @@ def draw():
             return y0 + (ROW_HEIGHT - local if mirrored else local)
 
         for net, column in (("pa", f"pa{k % 4}"), ("pb", f"pb{k // 4}"), ("wlen", "wlen")):
-            x, y = x_column[column], at(ROW_TRACKS[net])
+            x, y = x_column[column_of(column)], at(ROW_TRACKS[net])
             start = row_x + row.spans[net][0]
             box(top, MET1, x - 0.16, y - TRACK_WIDTH / 2, start, y + TRACK_WIDTH / 2)
             via(top, x, y)
@@ -409,18 +421,83 @@ def draw():
         via(top, clamp_x, at(ROW_TRACKS["clamp"]))
         label(top, f"wl{k}", row_x + row.width - 0.2, at(ROW_TRACKS["wl"]), MET1_LABEL)
     for k in range(17):
-        via(top, x_strap["vss" if k % 2 == 0 else "vddp"], rows_y + ROW_HEIGHT * k)
+        via(top, x_strap["vss" if k % 2 == 0 else "vddp"], ROW_HEIGHT * k)
 
-    # straps, columns and the clamp line
-    # The replica column runs on to the far end of the rows, as a predecode line does.
-    reach["replica"] = (reach["replica"][0], rows_top)
+    # strips, each output jogged on met1 to a crossing height
+    # The stack ends where the via pads on its top rail end level with row 15's rail.
+    placed = stack(rows_top + RAIL - (VIA_PAD[0] / 2 - RAIL / 2))
+    rails = {}
+    for name, y0, mirrored in placed:
+        strip = enable if name == "enable" else line
+        if mirrored:
+            top.add(gdstk.Reference(strip.cell, (group_x, y0 + GROUP_HEIGHT), x_reflection=True))
+        else:
+            top.add(gdstk.Reference(strip.cell, (group_x, y0)))
+
+        def at(local):
+            return y0 + (GROUP_HEIGHT - local if mirrored else local)
+
+        for net in ("vss", "vddp"):
+            y = at(RAIL / 2 if net == "vss" else GROUP_HEIGHT - RAIL / 2)
+            rails.setdefault(net, set()).add(y)
+        for net, target in links(name).items():
+            y = at(strip.tracks[net])
+            if target in x_input:
+                box(top, MET1, x_input[target] - 0.16, y - TRACK_WIDTH / 2, group_x + 0.5, y + TRACK_WIDTH / 2)
+                via(top, x_input[target], y)
+                meet(target, y)
+                continue
+            jog = x_jog[net]
+            low, high = reach.get(target, (y, y))
+            cross = crossing(y0, min(max(y, low), high))
+            x = x_column[column_of(target)]
+            box(top, MET1, group_x + strip.width - 0.5, y - TRACK_WIDTH / 2, jog + TRACK_WIDTH / 2, y + TRACK_WIDTH / 2)
+            box(top, MET1, jog - TRACK_WIDTH / 2, min(y, cross) - TRACK_WIDTH / 2, jog + TRACK_WIDTH / 2, max(y, cross) + TRACK_WIDTH / 2)
+            box(top, MET1, jog - TRACK_WIDTH / 2, cross - TRACK_WIDTH / 2, x + 0.16, cross + TRACK_WIDTH / 2)
+            via(top, x, cross)
+            meet(target, cross)
+
+    # strip rails to their input lines
+    # Rails that face across VSS_EDGE_GAP take one via, with the gap filled beside it.
+    for net, heights in rails.items():
+        heights = sorted(heights)
+        while heights:
+            low = high = heights.pop(0)
+            if heights and heights[0] - low < RAIL + VSS_EDGE_GAP + 1e-6:
+                high = heights.pop(0)
+            box(top, MET1, x_input[net] - 0.16, low - RAIL / 2, group_x + 0.5, high + RAIL / 2)
+            via(top, x_input[net], (low + high) / 2)
+            meet(net, (low + high) / 2)
+
+    # supplies between the strips and the rows
+    # The bottom strip's vss rail runs on into row 0's. The top strip's vddp rail climbs to
+    # met2 short of the rows, since row 15's vss rail lies beside it there, and meets the
+    # vddp strap, which stands left of the vss strap for that reason.
+    bottom_rail = placed[0][1] + RAIL / 2
+    top_rail = placed[-1][1] + GROUP_HEIGHT - RAIL / 2
+    box(top, MET1, group_x + line.width - 0.5, bottom_rail - RAIL / 2, row_x + 0.5, bottom_rail + RAIL / 2)
+    box(top, MET1, group_x + line.width - 0.5, top_rail - RAIL / 2, row_x - 0.3 + 0.16, top_rail + RAIL / 2)
+    via(top, row_x - 0.3, top_rail)
+    box(top, MET2, row_x - 0.3, top_rail - LINE_WIDTH / 2, x_strap["vddp"], top_rail + LINE_WIDTH / 2)
     for net, x in x_strap.items():
-        box(top, MET2, x - LINE_WIDTH / 2, 0, x + LINE_WIDTH / 2, height)
+        box(top, MET2, x - LINE_WIDTH / 2, -0.16, x + LINE_WIDTH / 2, (top_rail if net == "vddp" else rows_top) + 0.16)
+
+    # input lines from their labels at the bottom edge to their last via
+    for name, x in x_input.items():
+        box(top, MET2, x - LINE_WIDTH / 2, -RAIL, x + LINE_WIDTH / 2, reach.pop(name)[1] + 0.16)
+        label(top, name, x, 0.3 - RAIL, MET2_LABEL)
+
+    # columns and the clamp line
+    # The replica column runs on down the rows until it is as long as the longest
+    # predecode column, so WLEN waits for the slowest line.
+    longest = max(high - low for name, (low, high) in reach.items() if name[:2] in ("pa", "pb"))
+    low, high = reach["replica"]
+    reach["replica"] = (min(low, high - longest), high)
     for name, (low, high) in reach.items():
-        x = x_column[name]
+        x = x_column[column_of(name)]
         box(top, MET2, x - LINE_WIDTH / 2, low - 0.16, x + LINE_WIDTH / 2, high + 0.16)
-    box(top, MET2, clamp_x - LINE_WIDTH / 2, 0, clamp_x + LINE_WIDTH / 2, rows_top)
-    label(top, "clamp", clamp_x, 0.3, MET2_LABEL)
+    box(top, MET2, clamp_x - LINE_WIDTH / 2, -RAIL, clamp_x + LINE_WIDTH / 2, rows_top)
+    label(top, "clamp", clamp_x, 0.3 - RAIL, MET2_LABEL)
     return library
 
 
