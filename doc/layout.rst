@@ -201,9 +201,9 @@ Checks and figures
 
 The array's figures come from the CI run of commit d226322, whose ``signoff run
 signoff/array.toml`` ended in ``SIGNOFF PASS``. The read decoder's and the abutted
-pair's come from ``signoff run signoff/read_decoder.toml`` on the working tree after
-commit c0aa9a5, with the strips stacked beside the rows, which ended in ``SIGNOFF
-PASS``. Both rows are on the extracted netlists, capacitance only, so the 16 columns of
+pair's come from ``signoff run signoff/read_decoder.toml`` on a working tree whose
+decoder script is that of commit fa9aa72, with the strips stacked beside the rows, which
+ended in ``SIGNOFF PASS``. Both rows are on the extracted netlists, capacitance only, so the 16 columns of
 the array land within 1 ps of each other.
 
 .. list-table::
@@ -289,8 +289,8 @@ the schematic carried. The array's come from commit daaf34e.
      - 5
      - 8.1 and 9.1 to 9.2
 
-The decoder's come from the same working tree as its sign-off run, beside the earlier
-floor plan of commit c0aa9a5, with group A and the row enable below the rows and group
+The decoder's come from ``signoff extract`` on the same working tree as its sign-off
+run, beside the earlier floor plan of commit c0aa9a5, with group A and the row enable below the rows and group
 B above them. The rows are the same cells in both, so WLEN, which reaches a row gate in
 every row along a track beside the VSS rail, keeps nearly all of its wire.
 
