@@ -43,31 +43,31 @@ xc14 wl14 clamp vss wl_clamp
 xc15 wl15 clamp vss wl_clamp
 
 * WIRE
-* Taken from the read decoder's extraction, whose floorplan this decoder shares. Its
-* predecode lines came out at 18 to 27 fF, WLEN at 34 fF, its row enable input at 9 fF,
-* the address literals at 6 to 17 fF and each wordline's stub at 2 fF, every coupling
-* counted to ground, and its ph and pre_n lines, which reach every foot and precharge
-* device, at 36 and 37 fF. The first 6 fF estimates were a third of that.
-cw_pa0 pa0 vss 23f $ predecode line along 16 rows
-cw_pa1 pa1 vss 23f $ predecode line along 16 rows
-cw_pa2 pa2 vss 23f $ predecode line along 16 rows
-cw_pa3 pa3 vss 23f $ predecode line along 16 rows
-cw_pb0 pb0 vss 23f $ predecode line along 16 rows
-cw_pb1 pb1 vss 23f $ predecode line along 16 rows
-cw_pb2 pb2 vss 23f $ predecode line along 16 rows
-cw_pb3 pb3 vss 23f $ predecode line along 16 rows
+* Taken from the read decoder's extraction, whose floor plan this decoder shares, with its
+* strips stacked beside the rows. Its predecode lines came out at 16 to 19 fF, WLEN at 33 fF,
+* its row enable input at 8 fF, the address literals at 7 to 9 fF and each wordline's stub
+* at 2 fF, every coupling counted to ground, and its ph and pre_n lines, which reach every
+* foot and precharge device, at 20 and 26 fF. The first 6 fF estimates were a third of that.
+cw_pa0 pa0 vss 18f $ predecode line along 16 rows
+cw_pa1 pa1 vss 18f $ predecode line along 16 rows
+cw_pa2 pa2 vss 18f $ predecode line along 16 rows
+cw_pa3 pa3 vss 18f $ predecode line along 16 rows
+cw_pb0 pb0 vss 18f $ predecode line along 16 rows
+cw_pb1 pb1 vss 18f $ predecode line along 16 rows
+cw_pb2 pb2 vss 18f $ predecode line along 16 rows
+cw_pb3 pb3 vss 18f $ predecode line along 16 rows
 cw_wlen wlen vss 34f $ along 16 rows and across to the row gates
-cw_ph ph vss 36f $ to nine feet, as the read decoder's
-cw_pre_n pre_n vss 37f $ to nine precharge devices, as the read decoder's
+cw_ph ph vss 21f $ to nine feet, as the read decoder's
+cw_pre_n pre_n vss 27f $ to nine precharge devices, as the read decoder's
 cw_en en vss 9f $ to the row enable only
-cw_a0 a0 vss 7f $ group A literal
-cw_a0b a0b vss 7f $ group A literal
-cw_a1 a1 vss 7f $ group A literal
-cw_a1b a1b vss 7f $ group A literal
-cw_a2 a2 vss 15f $ group B literal, the longer run
-cw_a2b a2b vss 15f $ group B literal, the longer run
-cw_a3 a3 vss 15f $ group B literal, the longer run
-cw_a3b a3b vss 15f $ group B literal, the longer run
+cw_a0 a0 vss 9f $ group A literal
+cw_a0b a0b vss 9f $ group A literal
+cw_a1 a1 vss 9f $ group A literal
+cw_a1b a1b vss 9f $ group A literal
+cw_a2 a2 vss 9f $ group B literal
+cw_a2b a2b vss 9f $ group B literal
+cw_a3 a3 vss 9f $ group B literal
+cw_a3b a3b vss 9f $ group B literal
 cw_wl0 wl0 vss 2f $ stub to the array edge
 cw_wl1 wl1 vss 2f $ stub to the array edge
 cw_wl2 wl2 vss 2f $ stub to the array edge

@@ -20,7 +20,7 @@ xload_n2 vss replica_out vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 
 xload_p2 vddp replica_out vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as above
 xload_n3 vss replica_out vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ as above
 xload_p3 vddp replica_out vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as above
-cw_replica replica_out vss 23f $ as a predecode line, from the read decoder's extraction
+cw_replica replica_out vss 18f $ as a predecode line, from the read decoder's extraction
 
 * ROW ENABLE
 * The row enable path is sized by logical effort for 16 row gates and 6 fF of wire, so
