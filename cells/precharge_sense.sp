@@ -28,6 +28,6 @@ xnandna rdb latch guardfoot vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 a
 xnandng guardfoot guard vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0 as=0.365 pd=0 ps=3.1 $ guard is static during a read
 
 * RD DRIVER
-xrdp rd rdb vddp vddp sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ raises 10 fF and the clamp drain in about 0.2 ns at slow
-xrdn rd rdb vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.183 as=0.183 pd=1.84 ps=1.84 $ half the PMOS
+xrdp rd rdb vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ raises 10 fF and the clamp drain in about 0.3 ns at slow, within the read access budget
+xrdn rd rdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ half the PMOS
 .ends
