@@ -95,7 +95,7 @@ The plot comes from ``make layout_plot`` and names the commit that drew it.
 Floor plan
 ~~~~~~~~~~
 
-The decoder is 61.2 um wide and 44.0 um tall, the height of its 16 rows with their outer
+The decoder is 62.0 um wide and 44.0 um tall, the height of its 16 rows with their outer
 rails. From the left it holds the input lines, the ten strips in one stack, the output
 jogs, and the rows. The row cell's bus region, left of its devices, carries the two
 supply straps and the columns.
@@ -128,8 +128,8 @@ supply straps and the columns.
   into row 0's. The top strip's VDDP rail climbs to met2 before the rows, since row 15's
   VSS rail lies at the same height in the bus region, and meets the VDDP strap.
 
-The row enable strip is 27.4 um wide against the line strips' 17.1 um, and it sets where
-the rows start, so the line strips' outputs cross about 10 um of empty space on met1.
+The row enable strip is 28.2 um wide against the line strips' 17.1 um, and it sets where
+the rows start, so the line strips' outputs cross about 11 um of empty space on met1.
 
 One replica line serves both groups, since every predecode line is the same gate with
 the same load. The first drawing kept a second replica and row enable in group B, as
@@ -159,9 +159,14 @@ gates of 16 cells and the replica stack, 0.42 um each, and 21.8 fF of wire in th
 abutted pair, 19.7 fF of it in the array and 7.4 fF of that coupled to the write
 wordline of the same row. That is 32.5 fF in all, against the 34.1 fF of 16 gates of
 1.0 um and 10 fF that the row driver was first sized for, so the row driver keeps its
-size. The stacked floor plan left the wordlines as they were and lightened the
-predecode lines, the replica line, ph and pre_n, and the sizes stay as they were fitted.
-Five stages depart from the script's sizes.
+size.
+
+The stacked floor plan left the wordlines as they were and lightened the predecode
+lines, the replica line, ph and pre_n. Six of the eight predecode lines and the replica
+line discharge and recharge in every read, with their dynamic nodes, buffers and
+drivers, so we cut the line stages and the row enable below the script's sizes as far
+as the read wordline delay allowed. The replica line keeps the predecode line's sizes
+and load, so it still times WLEN. Eight stages depart from the script's sizes.
 
 .. list-table::
    :header-rows: 1
@@ -175,15 +180,31 @@ Five stages depart from the script's sizes.
      - 1.26 / 2.52
      - its stage was the slowest on the extracted netlist, and the extra gate adds
        little to the replica line's load
+   * - line_dynamic
+     - 1.68 data and foot, 0.84 precharge
+     - 1.00 data and foot, 0.42 precharge
+     - the data devices shrink with the buffer that loads them, the nine feet load ph
+       and the nine precharge devices load pre_n, which has the whole low phase
    * - line_buffer
      - 2.52 / 5.04
-     - 1.04 / 4.16
+     - 0.42 / 2.91
      - six lines discharge in every read, so every size below logical effort saves
        charge, and only the buffer's rise and the driver's fall are timed
    * - line_driver
      - 4.52 / 9.04
-     - 2.72 / 2.72
-     - as the buffer
+     - 1.90 / 1.00
+     - as the buffer, and the line only recovers in the low phase
+   * - wlen_nand3
+     - 4.09 / 2.73
+     - 3.49 / 1.37 on done and en, 2.74 on ph
+     - the lighter line stages made the replica path faster, and the smaller stack
+       keeps wlen_margin where it was. ph ends the phase before done or en falls,
+       so only its pull-up keeps the full width
+   * - wlen_driver
+     - 5.47 / 10.94
+     - 4.15 / 9.40
+     - the PMOS sits below its size with the stack, for the same margin. The NMOS
+       drops WLEN at the phase end as soon as before, since its gate is lighter
    * - row_nand3
      - 1.60 / 1.06
      - 1.26 / 0.42 on pa and pb, 1.09 on WLEN
@@ -196,14 +217,49 @@ Five stages depart from the script's sizes.
      - sized for the first estimate of the wordline load, within 4% of the drawn
        load's size
 
+We ran ``decoder_block`` on the extracted decoder at each corner with both sets of
+sizes. Against the sizes fitted for the older, longer lines, it drew 15% less energy a
+read from the decoder's own supply at each corner, 1.985 against 2.336 pJ at tt. The
+decoder's gates on ph fell from 22.0 to 15.2 um and those on pre_n from 7.6 to 3.8 um,
+which the phase generator drives but the bench does not count. The read wordline delay
+rose by 31 ps at tt and 47 ps at slow, and wlen_margin grew at every corner. A copy of
+the deck that also timed the falling edges found row 0's wordline down 0.586 ns after
+ph fell at slow, against 0.598 ns with the old sizes, so the wordline releases no later
+than it did.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - read_wordline_delay (ns)
+     - wlen_margin (ns)
+     - read energy (pJ)
+   * - tt
+     - 0.532, was 0.501
+     - 0.198, was 0.190
+     - 1.985, was 2.336
+   * - slow
+     - 0.772, was 0.725
+     - 0.290, was 0.277
+     - 1.571, was 1.850
+   * - fast
+     - 0.419, was 0.396
+     - 0.156, was 0.151
+     - 2.595, was 3.055
+
+The keeper stays long and minimal. At half supply on the line it carries 3.3% of one
+data branch's current at slow and 5.1% at fast, against 1.8% and 3.0% with the wider
+branch, and a line held in contention settles at 11 mV at slow and 29 mV at fast.
+
 Checks and figures
 ------------------
 
 The array's figures come from the CI run of commit d226322, whose ``signoff run
 signoff/array.toml`` ended in ``SIGNOFF PASS``. The read decoder's and the abutted
 pair's come from ``signoff run signoff/read_decoder.toml`` on a working tree whose
-decoder script is that of commit fa9aa72, with the strips stacked beside the rows, which
-ended in ``SIGNOFF PASS``. Both rows are on the extracted netlists, capacitance only, so the 16 columns of
+decoder script and schematic are those of commit RSIZE_COMMIT, with the strips stacked
+beside the rows and the line stages and row enable resized, which ended in ``SIGNOFF
+PASS``. Both rows are on the extracted netlists, capacitance only, so the 16 columns of
 the array land within 1 ps of each other.
 
 .. list-table::
@@ -223,8 +279,8 @@ the array land within 1 ps of each other.
      - match, 2,323 devices, VDDP and VDDAO apart
    * - area (um2)
      - 4,012
-     - 2,692
-     - 6,712
+     - 2,728
+     - 6,748
    * - planted fault
      - ``read_stack_narrow``, the read stack drawn 0.38 um for 0.42 um, caught by LVS
      - ``row_stack_narrow``, the row NAND stack drawn 1.16 um for 1.26 um, caught by
@@ -247,9 +303,9 @@ the array land within 1 ps of each other.
      - 0.174 ns
    * - read_wordline_delay, read phase to the selected read wordline
      - 0.8 ns
-     - 0.501 ns
-     - 0.725 ns
-     - 0.396 ns
+     - 0.532 ns
+     - 0.772 ns
+     - 0.419 ns
 
 ``bitline_block`` drives row 15 of the extracted array through a row driver of the
 drawn size, loads every column with its ``precharge_sense``, and prints its figure only
@@ -289,8 +345,10 @@ the schematic carried. The array's come from commit daaf34e.
      - 5
      - 8.1 and 9.1 to 9.2
 
-The decoder's come from ``signoff extract`` on the same working tree as its sign-off
-run, beside the earlier floor plan of commit c0aa9a5, with group A and the row enable below the rows and group
+The decoder's come from ``signoff extract`` of the stacked floor plan of commit fa9aa72,
+before its line stages and row enable were resized, which moved no net below by more
+than 0.4 fF, beside the earlier floor plan of commit c0aa9a5, with group A and the row
+enable below the rows and group
 B above them. The rows are the same cells in both, so WLEN, which reaches a row gate in
 every row along a track beside the VSS rail, keeps nearly all of its wire.
 

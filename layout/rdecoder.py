@@ -271,15 +271,15 @@ def line_cell():
     tracks = dict(zip(["ax", "ay", "ph", "foot", "line", "pre_n", "buffer", "out"], GROUP_TRACK_Y))
     strip = Strip("predecode_line", GROUP_HEIGHT, GROUP_TALLEST, tracks)
     strip.tap("n")
-    strip.device("n", 1.68, ["ph"], ["vss", "foot"])  # foot
-    strip.device("n", 1.68, ["ax", "ay"], ["line", "foot", "line"])  # the two mismatch branches
-    strip.device("n", 1.04, ["line"], ["vss", "buffer"])  # line_buffer, skewed toward its rise
+    strip.device("n", 1.0, ["ph"], ["vss", "foot"])  # foot
+    strip.device("n", 1.0, ["ax", "ay"], ["line", "foot", "line"])  # the two mismatch branches
+    strip.device("n", 0.42, ["line"], ["vss", "buffer"])  # line_buffer, skewed toward its rise
     strip.tap("p")
-    strip.device("p", 0.84, ["pre_n"], ["vddp", "line"])  # precharge
+    strip.device("p", 0.42, ["pre_n"], ["vddp", "line"])  # precharge
     strip.device("p", 0.42, ["buffer"], ["line", "vddp"], length=1.0)  # long-channel keeper
-    strip.device("p", 2.08, ["line"] * 2, ["vddp", "buffer", "vddp"])  # 4.16 um line_buffer
-    strip.device("p", 2.72, ["buffer"], ["vddp", "out"])  # line_driver, skewed toward its fall
-    strip.device("n", 2.72, ["buffer"], ["out", "vss"])  # line_driver
+    strip.device("p", 1.455, ["line"] * 2, ["vddp", "buffer", "vddp"])  # 2.91 um line_buffer
+    strip.device("p", 1.0, ["buffer"], ["vddp", "out"])  # line_driver, skewed toward its fall
+    strip.device("n", 1.9, ["buffer"], ["out", "vss"])  # line_driver
     strip.tap("n")
     return strip
 
@@ -290,15 +290,16 @@ def enable_cell():
     strip = Strip("row_enable", GROUP_HEIGHT, GROUP_TALLEST, tracks)
     strip.tap("n")
     strip.device("n", 1.26, ["rep"], ["vss", "done"])  # replica_sense, next to the gate it drives
-    strip.device("n", 2.055, ["done", "en", "ph", "ph", "en", "done"],
-                 ["wlen_n", "mid2", "mid1", "vss", "mid1", "mid2", "wlen_n"])  # 4.11 um wlen_nand3 stack, folded
+    strip.device("n", 1.745, ["done", "en", "ph", "ph", "en", "done"],
+                 ["wlen_n", "mid2", "mid1", "vss", "mid1", "mid2", "wlen_n"])  # 3.49 um wlen_nand3 stack, folded
     strip.tap("p")
-    strip.device("p", 2.74, ["done", "en", "ph"], ["wlen_n", "vddp", "wlen_n", "vddp"])  # wlen_nand3
+    strip.device("p", 1.37, ["done", "en"], ["wlen_n", "vddp", "wlen_n"])  # wlen_nand3, half width where ph ends the phase first
+    strip.device("p", 2.74, ["ph"], ["wlen_n", "vddp"])  # wlen_nand3
     strip.device("p", 2.52, ["rep"], ["vddp", "done"])  # replica_sense
-    strip.device("p", 2.77, ["wlen_n"] * 4, ["vddp", "wlen"] * 2 + ["vddp"])  # 11.07 um wlen_driver
+    strip.device("p", 2.35, ["wlen_n"] * 4, ["vddp", "wlen"] * 2 + ["vddp"])  # 9.4 um wlen_driver
     strip.device("p", 0.42, ["rep"] * 4, ["vddp"] * 5)  # four row gate inputs of load
     strip.tap("p")
-    strip.device("n", 2.765, ["wlen_n"] * 2, ["wlen", "vss", "wlen"])  # 5.53 um wlen_driver
+    strip.device("n", 2.075, ["wlen_n"] * 2, ["wlen", "vss", "wlen"])  # 4.15 um wlen_driver
     strip.device("n", 1.26, ["rep"] * 4, ["vss"] * 5)  # four row gate inputs of load
     strip.tap("n")
     return strip
