@@ -257,7 +257,7 @@ Checks and figures
 The array's figures come from the CI run of commit d226322, whose ``signoff run
 signoff/array.toml`` ended in ``SIGNOFF PASS``. The read decoder's and the abutted
 pair's come from ``signoff run signoff/read_decoder.toml`` on a working tree whose
-decoder script and schematic are those of commit RSIZE_COMMIT, with the strips stacked
+decoder script and schematic are those of commit 51edf16, with the strips stacked
 beside the rows and the line stages and row enable resized, which ended in ``SIGNOFF
 PASS``. Both rows are on the extracted netlists, capacitance only, so the 16 columns of
 the array land within 1 ps of each other.
