@@ -15,6 +15,17 @@ xn2 wg wb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 * without the inrush of the full bank
 xp3 vddp wg vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.25 nf=2 ad=0.87 as=1.74 pd=6.58 ps=12.58
 
+* BANK GATE HOLD WITHOUT VDDAO
+* With VDD up before VDDAO, both bank gates ride up with VDD to 0.7 to 0.9 V at slow, the
+* banks barely conduct, and VDDP creeps to about 0.35 V with every periphery node at an
+* undefined level. An inverter of the VDDAO rail on VDD pulls the weak bank's gate low until
+* VDDAO passes about 0.9 V, so VDDP follows VDD through the weak bank, as at a wake-up, and
+* the row drivers hold their wordlines. In sleep its output is low and the pull-down only
+* leaks, so all three are long.
+xp7 absent vddao vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ charges only the pull-down gate
+xn7 absent vddao vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the pull-down off once VDDAO is up
+xn8 wg absent vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ against the weak bank gate's coupling to the VDD ramp
+
 * STRONG BANK DRIVER
 xp4 sb hdr_n vddao vddao sky130_fd_pr__pfet_01v8 w=2.0 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn4 sb hdr_n vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

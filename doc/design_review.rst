@@ -174,10 +174,12 @@ views and model and are not in this table yet. A covering run that is not built 
        periphery's nodes ride at a fraction of VDDP as it slews up.
      - serious
      - A PMOS from VDDP to each row enable's inverted node, gated by the VDDAO
-       rail, holds both row enables low while VDDAO is down. That case now stays
-       under 0.2 V, but the drawn array's wordlines follow the VDDAO ramp by
-       coupling until the clamps switch, and three runs miss, listed in
-       ``signoff/pending``.
+       rail, holds both row enables low while VDDAO is down. The drawn array's
+       wordlines then followed the VDDAO ramp by coupling until the clamps
+       switched, and with VDD first at slow the header banks stayed nearly off.
+       An inverter of VDDAO on VDD now holds the weak bank on until VDDAO is up,
+       and the clamp buffer carries CLAMP up with the VDDAO ramp, so every run
+       stays under 0.2 V.
      - ``make powerup`` at slow and fast in both rail orders, highest read and
        write wordline, ``doc/powerup.rst``
    * - R16

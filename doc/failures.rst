@@ -496,3 +496,23 @@ restack was committed.
 - The four group B columns share one met2 track. pb3 jogged to the height nearest its
   strip, which left its column end 0.08 um from pb2's. Each output now jogs to the
   crossing height toward the rest of its column.
+
+Header banks off and clamps late at power-up
+--------------------------------------------
+
+Traces of ``make powerup`` at slow (plain ngspice copies of the run decks on commit
+c0aa9a5) showed two causes. With VDD first and VDDAO at 0 V, both header bank gates rode
+up with VDD to 0.7 to 0.9 V by coupling, so the banks barely conducted, VDDP crept to
+0.35 V and every periphery node sat at no defined level. When VDDAO then ramped, the
+read wordlines followed it to 0.385 V until CLAMP switched. With VDDAO first the
+sequencer's outputs resolve only near 1.2 V of VDDAO, and no PMOS on VDDAO conducts
+below about 1 V, so a pull-up on CLAMP alone gave 0.274 V against 0.287 V.
+
+An inverter of VDDAO on VDD now pulls the weak bank's gate low until VDDAO passes about
+0.9 V, so VDDP follows VDD and the row drivers hold their wordlines. Pulling the strong
+bank's gate instead snapped VDDP up in 2 ns and gave 0.161 V. CLAMP now comes from a
+buffer whose output stage is a NAND with RST_N and which carries about 1 pF of
+accumulation coupling from VDDAO, so CLAMP follows nine tenths of the ramp. At half that
+size the worst run gave 0.197 V, and with CLAMP tied to VDDAO 0.169 V. The coupling
+device slowed CLAMP's edges at slow to 4.8 ns on the rise, and the output stage was
+doubled, which gives 2.6 ns.

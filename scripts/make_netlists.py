@@ -110,7 +110,7 @@ def top_netlist():
 
     lines.append("* ALWAYS-ON CONTROL")
     lines.append("xsequencer clk pd rst_n ready guard_raw clamp_raw hdr_n hdr_weak_n vddao vss sequencer")
-    lines.append("xclamp_buffer clamp_raw clamp vddao vss aon_buffer")
+    lines.append("xclamp_buffer clamp_raw rst_n clamp vddao vss clamp_buffer")
     lines.append("xguard_buffer guard_raw guard vddao vss aon_buffer")
     lines.append("xheader hdr_weak_n hdr_n vdd vddp vddao vss header")
     lines.append("")
