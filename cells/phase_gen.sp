@@ -23,18 +23,18 @@ xn4 ckb n2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.
 * DATA FLOP CLOCKS
 * The write-data flops take their clock two gates after ck, so that d cannot change
 * until the write drivers (disabled three gates after CLK rise) are off.
-xp26 e3 n2 vddp vddp sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ into the ckd stage, fanout 4
-xn26 e3 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ half the PMOS
-xp27 ckd e3 vddp vddp sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ 16 flops, ckdb stage and wire, about 55 fF, fanout 8
-xn27 ckd e3 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ half the PMOS
-xp28 ckdb ckd vddp vddp sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ 16 flops and wire, about 52 fF, fanout 8
-xn28 ckdb ckd vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ half the PMOS
+xp26 e3 n2 vddp vddp sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ into the ckd stage, fanout 4
+xn26 e3 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.183 as=0.183 pd=1.84 ps=1.84 $ half the PMOS
+xp27 ckd e3 vddp vddp sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ 16 flops, ckdb stage and wire, about 50 fF, fanout 9
+xn27 ckd e3 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ half the PMOS
+xp28 ckdb ckd vddp vddp sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ 16 flops and wire, about 48 fF, fanout 9
+xn28 ckdb ckd vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ half the PMOS
 
 * READ PHASE
-xp5 n3 n2 vddp vddp sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ into the rph stage, fanout 4
-xn5 n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ half the PMOS
-xp6 rph n3 vddp vddp sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66 $ nine feet, the wlen gate and the drawn line, about 70 fF, fanout 6
-xn6 rph n3 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ half the PMOS
+xp5 n3 n2 vddp vddp sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ into the rph stage, fanout 4
+xn5 n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.183 as=0.183 pd=1.84 ps=1.84 $ half the PMOS
+xp6 rph n3 vddp vddp sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 ad=1.096 as=1.096 pd=8.14 ps=8.14 $ nine feet, the wlen gate and the drawn line, about 55 fF, fanout 6
+xn6 rph n3 vss vss sky130_fd_pr__nfet_01v8 w=1.89 l=0.15 ad=0.548 as=0.548 pd=4.36 ps=4.36 $ half the PMOS
 
 * LATE TAPS
 xp7 d3 n2 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ delay stage at unit size
@@ -54,7 +54,7 @@ xn29 d9 d8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 
 * READ PRECHARGE
 * Only the release at CLK rise is timed, so the n1 PMOS is wide and the rest are small.
-xp13a rpre_n n1 vddp vddp sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ 17 bitline and nine predecode precharge gates and the drawn line, about 65 fF
+xp13a rpre_n n1 vddp vddp sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ 17 bitline and nine predecode precharge gates and the drawn line, about 50 fF
 xp13b rpre_n d9 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ unit, holds rpre_n through the high phase
 xn13a rpre_n n1 rpre_n_mid vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.353 pd=3.94 ps=0.42 $ series pair, the whole low phase to precharge
 xn13b rpre_n_mid d9 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0 as=0.487 pd=0 ps=3.94 $ series pair
@@ -64,8 +64,8 @@ xp14 w3 n2 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=
 xn14 w3 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
 xp15 w4 w3 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ unit, into the wph stage
 xn15 w4 w3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
-xp16 wph w4 vddp vddp sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ nine small feet, one wlen gate and wire, about 26 fF, fanout 4
-xn16 wph w4 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ half the PMOS
+xp16 wph w4 vddp vddp sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ nine minimum feet, one wlen gate and the drawn-length line, about 40 fF, the write phase has time
+xn16 wph w4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ half the PMOS
 
 * WRITE PRECHARGE
 xp17a wpre_n n2 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nine minimum precharge gates and wire, about 14 fF
@@ -102,7 +102,7 @@ xp22a wde_b n1 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244
 xp22b wde_b wen vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as the n1 PMOS
 xn22a wde_b n1 wde_b_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.176 pd=2.26 ps=0.42 $ series pair, the untimed edge
 xn22b wde_b_mid wen vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0 as=0.244 pd=0 ps=2.26 $ series pair
-xp23 wde wde_b vddp vddp sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ equal to the NMOS, a slow rise in the low phase
+xp23 wde wde_b vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ half the NMOS, a slow rise in the low phase
 xn23 wde wde_b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ 16 driver enables and wire, about 40 fF, fanout 6 on the fall
 
 * SENSE LATCH ENABLE

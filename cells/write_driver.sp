@@ -3,10 +3,10 @@
 * CROSS-COUPLED PULL-UP
 * Each pull-up is cut by its own line's data, so the pull-down never fights it and the
 * pair drives only the line that stays high.
-xpbl wbl wblb pbl vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.176 pd=2.26 ps=0.42 $ series pair, as strong as one minimum device
-xpbld pbl db vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0 as=0.244 pd=0 ps=2.26 $ off while d is 0
-xpblb wblb wbl pblb vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.176 pd=2.26 ps=0.42 $ as for wbl
-xpblbd pblb d vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0 as=0.244 pd=0 ps=2.26 $ off while d is 1
+xpbl wbl wblb pbl vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.088 pd=1.42 ps=0.42 $ series pair at minimum, the write phase leaves the rising line time, and each line's own junction and the other side's gate are its load
+xpbld pbl db vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0 as=0.122 pd=0 ps=1.42 $ off while d is 0
+xpblb wblb wbl pblb vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.088 pd=1.42 ps=0.42 $ as for wbl
+xpblbd pblb d vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0 as=0.122 pd=0 ps=1.42 $ off while d is 1
 
 * PULL-DOWN
 * Only one side conducts at a time, so both data devices share one enable device and
