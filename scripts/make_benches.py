@@ -553,7 +553,8 @@ def power():
     writes alternate word 5 with 0xFFFF and word 10 with 0x0000, so every address bit,
     every data bit and every RD bit of both ports flips in each cycle. Each window opens
     one cycle into its pattern, so that every cycle counted follows one of the pattern,
-    and the two periodic patterns are averaged over whole periods only.
+    and the two periodic patterns are averaged over whole periods only. The active
+    power figure is the worst of the three.
     """
     bench = Bench("abalone_file active power, both ports busy at 100 MHz")
     power_up(bench)
@@ -597,7 +598,7 @@ def power():
                  f"meas tran i_vddao avg i(vvddao) from={begin:.3f}n to={end:.3f}n",
                  f"let {case}_mw = -(i_vdd*v(vdd)[0] + i_vddao*v(vddao)[0])*1e3"]
     body += [*void_on_failures("active_mw"),
-             "let active_mw = max(random_mw, toggle_mw)",
+             "let active_mw = max(max(random_mw, toggle_mw), worst_mw)",
              'echo "active_mw = $&active_mw"',
              'echo "random_mw = $&random_mw"',
              'echo "toggle_mw = $&toggle_mw"',
