@@ -189,11 +189,11 @@ views and model and are not in this table yet. A covering run that is not built 
        a third of what the drawn read decoder shows.
      - serious
      - The write decoder's wires come from the read decoder's extraction, the
-       power bench prints the worst pattern beside random and flipping data, and
-       energy was cut in the precharge, the RD drivers and the phase clocks.
-       Neither the locked row nor the worst pattern holds yet.
-     - power bench at tt, active_power and active_power_worst_pattern, both in
-       ``signoff/pending``
+       power bench runs the worst pattern beside random and flipping data, and
+       energy was cut in the decoders' wires and stages, the phase clocks, the
+       write drivers and the RD drivers (``doc/failures.rst``). The worst
+       pattern holds 0.8 mW, and the 0.72 mW aim is missed by about 10%.
+     - power bench at tt, active_power
    * - R17
      - No run put mismatch between the replica column and the data columns,
        and a data column later than the replica would glitch RD.
@@ -252,6 +252,6 @@ views and model and are not in this table yet. A covering run that is not built 
        loads.
      - serious
      - The locked 0.8 mW must hold at the worst pattern, and 0.72 mW is an aim.
-       The locked row keeps random and flipping data until the design meets the
-       worst pattern, which its own row holds meanwhile.
-     - power bench at tt, both rows in ``signoff/pending``
+       The locked row now takes the worst of random data, flipping data and the
+       worst pattern, and the project's own row for the worst pattern went.
+     - power bench at tt, active_power

@@ -445,6 +445,35 @@ write predecoder back, the CI run of d226322 gave 0.814 mW for random data, 0.88
 for flipping data and 0.909 mW for the worst pattern, and both active-power rows stay
 open in ``signoff/pending``.
 
+Active power at the worst pattern
+--------------------------------
+
+With the drawn read decoder and array in every bench, the worst pattern drew 0.909 mW
+and flipping data 0.885 mW in the CI run of d226322. A split of the periphery supply by
+block, and then by the node that each PMOS charges, put most of the energy in the two
+decoders, the phase clocks and the write bitlines, and found no large crowbar current,
+so the cuts went into wire and gate loads. Each step below is a ``signoff sim`` of the
+power bench at tt on the extracted array and decoder, as worst pattern, flipping data
+and random data in mW, on the tree named. From commit 5144339 on, the two periodic
+patterns are averaged over whole periods, so the flipping figure moved a little.
+
+- The read decoder's strips stacked beside its rows, which cut its clock and predecode
+  wires by about a quarter, and the write decoder's wire estimates taken from that
+  extraction (commit 2d22c62): 0.866, 0.863 and 0.778.
+- Minimum devices in the write predecoder, the write row enable at half its size, and
+  smaller RD drivers and read literal buffers (commit 323d4d2): 0.841, 0.842 and 0.756.
+- An equalizer between each column's write bitlines, pulsed in the high phase of a
+  write cycle so that a flipping line would rise from half supply, was tried on that
+  tree and taken back. The cross-coupled pull-up of the side whose data is 1 conducts
+  as soon as the pair sits at half supply, so the pair charged from VDDP during the
+  pulse, and every pattern drew more: 0.857, 0.860 and 0.772.
+- The read decoder's line stages and row enable resized for energy within the read
+  wordline delay (commit 51edf16): 0.805, 0.808 and 0.721.
+- The phase generator's drivers sized to the lighter clock lines, and the write
+  drivers' cross-coupled pull-ups at minimum, (commit 0e3b103):
+  0.792, 0.794 and 0.711. That meets the locked 0.8 mW at every pattern, but misses the
+  0.72 mW aim by about 10%.
+
 Row enables at power-up with VDD first
 --------------------------------------
 
@@ -516,3 +545,22 @@ accumulation coupling from VDDAO, so CLAMP follows nine tenths of the ramp. At h
 size the worst run gave 0.197 V, and with CLAMP tied to VDDAO 0.169 V. The coupling
 device slowed CLAMP's edges at slow to 4.8 ns on the rise, and the output stage was
 doubled, which gives 2.6 ns.
+
+Read decoder sized for energy
+-----------------------------
+
+Three trials failed while the read decoder's line stages and row enable were cut for
+energy, each a ``signoff sim`` of ``decoder_block`` on the extracted decoder before
+commit 51edf16.
+
+- Halving only the untimed devices, the row enable NAND's PMOS and the WLEN driver's
+  NMOS, made wlen_n lighter, so WLEN rose sooner and its margin at slow fell from 0.277
+  to 0.250 ns. The NAND's stack and the driver's PMOS went to 0.85 of their size with
+  it, which gave 0.290 ns.
+- The same cut delayed WLEN's fall at slow from 0.306 to 0.485 ns, and the wordline's
+  from 0.598 to 0.812 ns, where the read precharge counts on the wordline being down.
+  ``decoder_block`` times no falling edge, so it passed. The NAND's PMOS on ph and the
+  driver's NMOS stayed near their size, which gives a 0.586 ns wordline fall.
+- Buffers at half their size and pull-downs at half took read_wordline_delay at slow to
+  0.779 to 0.795 ns, over the 0.78 ns that we keep under the 0.8 ns limit, and were
+  backed off.
