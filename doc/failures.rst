@@ -470,7 +470,7 @@ patterns are averaged over whole periods, so the flipping figure moved a little.
 - The read decoder's line stages and row enable resized for energy within the read
   wordline delay (commit 51edf16): 0.805, 0.808 and 0.721.
 - The phase generator's drivers sized to the lighter clock lines, and the write
-  drivers' cross-coupled pull-ups at minimum, (commit 0e3b103):
+  drivers' cross-coupled pull-ups at minimum (commit 0e3b103):
   0.792, 0.794 and 0.711. That meets the locked 0.8 mW at every pattern, but misses the
   0.72 mW aim by about 10%.
 
