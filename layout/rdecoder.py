@@ -404,15 +404,7 @@ def draw():
     clamp_x = row_x + row.gates["clamp"][0]
     for k in range(16):
         y0 = ROW_HEIGHT * k
-        mirrored = k % 2 == 1
-        if mirrored:
-            top.add(gdstk.Reference(row.cell, (row_x, y0 + ROW_HEIGHT), x_reflection=True))
-        else:
-            top.add(gdstk.Reference(row.cell, (row_x, y0)))
-
-        def at(local):
-            return y0 + (ROW_HEIGHT - local if mirrored else local)
-
+        at = place(top, row.cell, (row_x, y0), ROW_HEIGHT, mirrored=k % 2 == 1)
         for net, column in (("pa", f"pa{k % 4}"), ("pb", f"pb{k // 4}"), ("wlen", "wlen")):
             x, y = x_column[column_of(column)], at(ROW_TRACKS[net])
             start = row_x + row.spans[net][0]
@@ -430,14 +422,7 @@ def draw():
     rails = {}
     for name, y0, mirrored in placed:
         strip = enable if name == "enable" else line
-        if mirrored:
-            top.add(gdstk.Reference(strip.cell, (group_x, y0 + GROUP_HEIGHT), x_reflection=True))
-        else:
-            top.add(gdstk.Reference(strip.cell, (group_x, y0)))
-
-        def at(local):
-            return y0 + (GROUP_HEIGHT - local if mirrored else local)
-
+        at = place(top, strip.cell, (group_x, y0), GROUP_HEIGHT, mirrored)
         for net in ("vss", "vddp"):
             y = at(RAIL / 2 if net == "vss" else GROUP_HEIGHT - RAIL / 2)
             rails.setdefault(net, set()).add(y)
@@ -500,6 +485,19 @@ def draw():
     box(top, MET2, clamp_x - LINE_WIDTH / 2, -RAIL, clamp_x + LINE_WIDTH / 2, rows_top)
     label(top, "clamp", clamp_x, 0.3 - RAIL, MET2_LABEL)
     return library
+
+
+def place(top, cell, origin, height, mirrored):
+    """Places cell with its bottom edge at origin, flipped about its middle if mirrored.
+
+    Returns the map from a height inside the cell to the same point's height in top.
+    """
+    x, y0 = origin
+    if mirrored:
+        top.add(gdstk.Reference(cell, (x, y0 + height), x_reflection=True))
+    else:
+        top.add(gdstk.Reference(cell, (x, y0)))
+    return lambda local: y0 + (height - local if mirrored else local)
 
 
 def label(cell, text, x, y, layer):
