@@ -37,11 +37,10 @@ if any of these holds:
 Results
 -------
 
-The figures come from ``signoff sim signoff/abalone_file.toml powerup_vdd_first
-powerup_vddao_first --corner slow,fast -j 2`` (the benches of ``make powerup``, two runs
-at a time) on the working tree after commit c0aa9a5, with the extracted array and read
-decoder and the rest of the macro as schematic, and with trapezoidal integration and a
-100 ps largest step.
+The figures come from ``make powerup`` (``signoff sim signoff/abalone_file.toml`` of both
+benches at slow and fast, four runs at a time) on commit 5853ec1, with the extracted
+array and read decoder and the rest of the macro as schematic, and with trapezoidal
+integration and a 100 ps largest step.
 
 .. list-table::
    :header-rows: 1
@@ -57,35 +56,35 @@ decoder and the rest of the macro as schematic, and with trapezoidal integration
    * - VDD
      - slow
      - 0
-     - 0.141
-     - 0.080
-     - 0.116
-     - 0.838
-     - 1.591
+     - 0.138
+     - 0.075
+     - 0.120
+     - 0.857
+     - 1.608
    * - VDD
      - fast
      - 0
-     - 0.137
-     - 0.061
+     - 0.132
+     - 0.057
      - 0.176
-     - 0.618
-     - 1.949
+     - 0.656
+     - 1.962
    * - VDDAO
      - slow
      - 0
      - 0.184
      - 0.103
      - 0.022
-     - 0.108
-     - 1.589
+     - 0.119
+     - 1.608
    * - VDDAO
      - fast
      - 0
      - 0.150
-     - 0.088
+     - 0.089
      - 0.020
-     - 0.122
-     - 1.946
+     - 0.133
+     - 1.961
 
 No cell changed state after RST_N in any run, every cell was resolved before it, every
 read returned its word, and READY rose with VDDP above 95% of VDD.
