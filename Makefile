@@ -45,6 +45,8 @@ layout_plot: layout
 array_plot: build/gds/array.gds
 	$(PYTHON) scripts/plot_layout.py build/gds/array.gds doc/array_layout.png --cell array \
 		--title "array drawn by layout/array.py at commit $$(git describe --always --dirty)"
+	$(PYTHON) scripts/plot_layout.py build/gds/array.gds doc/bitcell_layout.png --cell bitcell \
+		--title "bitcell drawn by layout/array.py at commit $$(git describe --always --dirty)"
 
 # GENERATED NETLISTS AND BENCHES
 netlists:
