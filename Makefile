@@ -42,11 +42,13 @@ layout_plot: layout
 	$(PYTHON) scripts/plot_layout.py build/gds/rdecoder.gds doc/rdecoder_layout.png \
 		--title "rdecoder drawn by layout/rdecoder.py at commit $$(git describe --always --dirty)"
 
+# The commit is read once, since the first plot changes a tracked file.
 array_plot: build/gds/array.gds
+	commit=$$(git describe --always --dirty) && \
 	$(PYTHON) scripts/plot_layout.py build/gds/array.gds doc/array_layout.png --cell array \
-		--title "array drawn by layout/array.py at commit $$(git describe --always --dirty)"
+		--title "array drawn by layout/array.py at commit $$commit" && \
 	$(PYTHON) scripts/plot_layout.py build/gds/array.gds doc/bitcell_layout.png --cell bitcell \
-		--title "bitcell drawn by layout/array.py at commit $$(git describe --always --dirty)"
+		--title "bitcell drawn by layout/array.py at commit $$commit"
 
 # GENERATED NETLISTS AND BENCHES
 netlists:
