@@ -21,7 +21,11 @@ Array
 .. image:: array_layout.png
    :width: 80%
 
-The plot comes from ``make array_plot`` and names the commit that drew it.
+.. image:: bitcell_layout.png
+   :width: 60%
+
+Both plots come from ``make array_plot``, the array whole and its cell alone, and
+name the commit that drew them.
 
 The bitcell is drawn once, as a standard cell would be, with its NMOS in one band above
 the VSS rail and its two PMOS pull-ups in an n-well band below the VDDAO rail. The
