@@ -564,3 +564,13 @@ commit 51edf16.
 - Buffers at half their size and pull-downs at half took read_wordline_delay at slow to
   0.779 to 0.795 ns, over the 0.78 ns that we keep under the 0.8 ns limit, and were
   backed off.
+
+Datasheet read plot on the wrong read
+-------------------------------------
+
+The datasheet's plot titled as a read of 1 after 0 showed the read of 0 after 1 at word
+15, with RWL0 flat and RD0 falling, in the plots drawn on commit d226322. The benches
+had released RST_N one cycle earlier since the plot's window was chosen, which moved
+both reads 10 ns earlier, and the window stayed at 54.5 to 57.5 ns. It is now 44.5 to
+47.5 ns, around the read of word 0, and the plot drawn on commit c949e9e shows RWL0
+rising, RBL0 falling and RD0 rising.

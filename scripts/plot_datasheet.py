@@ -139,7 +139,7 @@ def main(argv=None):
         time, waves = read_wave(arguments.read_wave, nets)
         labels = {"clk": "CLK", "rph": "read phase", "wlen": "WLEN", "rwl0": "RWL0", "rbl0": "RBL0",
                   "sle": "latch enable", "rd0": "RD0"}
-        wave_plot(time, waves, labels, (54.5, 57.5),
+        wave_plot(time, waves, labels, (44.5, 47.5),
                   f"Read of a 1 after 0 at tt, {arguments.waves_run}",
                   out / "datasheet_read.png")
 
