@@ -111,7 +111,7 @@ the first access is taken at edge 1.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the CI run of commit d226322 (``.ci/run`` on a clean
+Every figure below comes from the CI run of commit 97589d6 (``.ci/run`` on a clean
 clone, ``signoff run signoff/abalone_file.toml``). The whole-circuit rows simulate
 the extracted netlists of the array and the read decoder with the capacitance of
 their drawn wires, and the rest of the macro as schematic with estimated wire loads. The cell rows use the
@@ -131,33 +131,33 @@ transistor read of the whole circuit at the same corner. The corners are tt (1.8
      - netlist
    * - read_access
      - tt
-     - 1.548 ns
+     - 1.57 ns
      - at most 4 ns
-     - 2.452 ns
+     - 2.43 ns
      - whole circuit, extracted array and decoder
    * - read_access
      - slow
-     - 2.324 ns
+     - 2.407 ns
      - at most 4 ns
-     - 1.676 ns
+     - 1.593 ns
      - whole circuit, extracted array and decoder
    * - read_access
      - fast
-     - 1.175 ns
+     - 1.192 ns
      - at most 4 ns
-     - 2.825 ns
+     - 2.808 ns
      - whole circuit, extracted array and decoder
    * - read_access
      - sf
-     - 1.949 ns
+     - 1.982 ns
      - at most 4 ns
-     - 2.051 ns
+     - 2.018 ns
      - whole circuit, extracted array and decoder
    * - read_access
      - fs
-     - 1.968 ns
+     - 2.04 ns
      - at most 4 ns
-     - 2.032 ns
+     - 1.96 ns
      - whole circuit, extracted array and decoder
    * - march
      - tt
@@ -191,39 +191,39 @@ transistor read of the whole circuit at the same corner. The corners are tt (1.8
      - whole circuit, extracted array and decoder
    * - wake_up
      - tt
-     - 21.16 ns
+     - 21.19 ns
      - at most 30.00 ns
-     - 8.837 ns
+     - 8.812 ns
      - whole circuit, extracted array and decoder
    * - wake_up
      - slow
-     - 21.95 ns
+     - 22.01 ns
      - at most 30.00 ns
-     - 8.049 ns
+     - 7.986 ns
      - whole circuit, extracted array and decoder
    * - wake_up
      - fast
-     - 20.81 ns
+     - 20.82 ns
      - at most 30.00 ns
-     - 9.192 ns
+     - 9.178 ns
      - whole circuit, extracted array and decoder
    * - wake_up
      - sf
-     - 21.58 ns
+     - 21.62 ns
      - at most 30.00 ns
-     - 8.421 ns
+     - 8.378 ns
      - whole circuit, extracted array and decoder
    * - wake_up
      - fs
-     - 21.57 ns
+     - 21.6 ns
      - at most 30.00 ns
-     - 8.434 ns
+     - 8.402 ns
      - whole circuit, extracted array and decoder
    * - powerdown_current
      - fast
-     - 0.05447 uA
+     - 0.05523 uA
      - at most 1.5 uA
-     - 1.446 uA
+     - 1.445 uA
      - whole circuit, extracted array and decoder
    * - write_margin
      - slow, least of 100 samples
@@ -239,9 +239,9 @@ transistor read of the whole circuit at the same corner. The corners are tt (1.8
      - schematic cell
    * - active_power
      - tt
-     - 0.8845 mW
+     - 0.7937 mW
      - at most 0.8 mW
-     - -0.08453 mW
+     - 0.006334 mW
      - whole circuit, extracted array and decoder
    * - function_typical
      - tt
@@ -251,33 +251,33 @@ transistor read of the whole circuit at the same corner. The corners are tt (1.8
      - whole circuit, extracted array and decoder
    * - model_agreement
      - tt
-     - 2.379 %
+     - 1.947 %
      - at most 15.00 %
-     - 12.62 %
+     - 13.05 %
      - model against the whole circuit, extracted array and decoder
    * - model_agreement
      - slow
-     - 2.377 %
+     - 0.808 %
      - at most 15.00 %
-     - 12.62 %
+     - 14.19 %
      - model against the whole circuit, extracted array and decoder
    * - model_agreement
      - fast
-     - 0.306 %
+     - 0.458 %
      - at most 15.00 %
-     - 14.69 %
+     - 14.54 %
      - model against the whole circuit, extracted array and decoder
    * - model_agreement
      - sf
-     - 2.929 %
+     - 3.725 %
      - at most 15.00 %
-     - 12.07 %
+     - 11.28 %
      - model against the whole circuit, extracted array and decoder
    * - model_agreement
      - fs
-     - 1.821 %
+     - 0.872 %
      - at most 15.00 %
-     - 13.18 %
+     - 14.13 %
      - model against the whole circuit, extracted array and decoder
    * - logic_bench
      - no corner
@@ -311,9 +311,9 @@ transistor read of the whole circuit at the same corner. The corners are tt (1.8
      - routed sequencer
    * - read_access_stretch
      - tt
-     - 1.548 ns
+     - 1.57 ns
      - at most 2.5 ns (stretch)
-     - 0.9523 ns
+     - 0.9302 ns
      - whole circuit, extracted array and decoder
    * - march_150
      - tt
@@ -353,40 +353,34 @@ transistor read of the whole circuit at the same corner. The corners are tt (1.8
      - schematic cell
    * - replica_margin
      - tt, least of 30 samples
-     - 182.7 ps
+     - 189.6 ps
      - at least 10.00 ps
-     - 172.7 ps
+     - 179.6 ps
      - extracted decoder
    * - unselected_read_wordline
      - tt, highest of 30 samples
-     - 1.852 mV
+     - 1.659 mV
      - at most 200.0 mV
-     - 198.1 mV
+     - 198.3 mV
      - extracted decoder
-   * - active_power_worst_pattern
-     - tt
-     - 0.9086 mW
-     - at most 0.8 mW (project row)
-     - -0.1086 mW
-     - whole circuit, extracted array and decoder
    * - replica_mismatch
      - slow, least of 30 samples
-     - 289 ps
+     - 288.9 ps
      - at least 200 ps (project row)
-     - 88.99 ps
+     - 88.94 ps
      - replica and two data columns, extracted decoder
 
-Active power is the worse of random reads and writes (0.814 mW) and reads of
-all-ones words with writes flipping every bit (0.885 mW), and it misses 0.8 mW. The
-worst pattern, with every address, data and RD bit of both ports flipping in every
-cycle, draws 0.909 mW. Both rows are open in ``signoff/pending``, and the attempts
-are recorded in ``doc/failures.rst``. The replica_mismatch row holds the output latch
+Active power is the worst of three patterns with both ports busy in every cycle:
+random reads and writes (0.711 mW), reads of all-ones words with writes flipping every
+bit (0.794 mW), and the worst pattern, with every address, data and RD bit of both
+ports flipping in every cycle (0.792 mW). It holds 0.8 mW at each, and misses the
+0.72 mW that we aim at by about 10% (``doc/failures.rst``). The replica_mismatch row holds the output latch
 opening at least 200 ps after the later of two data columns' sense outputs, under
 mismatch at slow, so that RD cannot glitch.
 In the power-down run at fast, with every address and data pin held high, VDD drew
 0.009 uA and VDDAO 0.040 uA. The array's and the read decoder's own configurations
 gave a read bitline delay of 0.249, 0.423 and 0.174 ns against 0.5 ns, and a read
-wordline delay of 0.511, 0.740 and 0.403 ns against 0.8 ns, at tt, slow and fast on
+wordline delay of 0.532, 0.772 and 0.419 ns against 0.8 ns, at tt, slow and fast on
 their extracted netlists (``doc/layout.rst``).
 
 Read access at each corner, with the model's error against the transistors above
@@ -450,95 +444,95 @@ The parameters at each corner, from the same CI run:
      - sf
      - fs
    * - ``CLOCK_NS``
-     - 0.2547
-     - 0.352
-     - 0.2058
-     - 0.3249
-     - 0.301
+     - 0.2488
+     - 0.3448
+     - 0.2048
+     - 0.3138
+     - 0.298
    * - ``PREDECODE_NS``
-     - 0.1723
-     - 0.2624
-     - 0.1345
-     - 0.2066
-     - 0.2249
-   * - ``REPLICA_NS``
-     - 0.1967
-     - 0.2858
-     - 0.1625
-     - 0.2619
-     - 0.2412
-   * - ``WORDLINE_NS``
-     - 0.1715
-     - 0.2428
-     - 0.1345
-     - 0.2099
-     - 0.2158
-   * - ``BITLINE_NS``
-     - 0.5237
-     - 0.829
-     - 0.3807
-     - 0.6497
-     - 0.7012
-   * - ``OUTPUT_RISE_NS``
-     - 0.1351
-     - 0.2115
-     - 0.0973
-     - 0.1996
-     - 0.1511
-   * - ``OUTPUT_FALL_NS``
      - 0.1898
-     - 0.296
-     - 0.1366
-     - 0.2273
-     - 0.2473
+     - 0.2925
+     - 0.1505
+     - 0.2375
+     - 0.2567
+   * - ``REPLICA_NS``
+     - 0.2014
+     - 0.3142
+     - 0.163
+     - 0.2591
+     - 0.2454
+   * - ``WORDLINE_NS``
+     - 0.1711
+     - 0.244
+     - 0.1334
+     - 0.2199
+     - 0.2167
+   * - ``BITLINE_NS``
+     - 0.525
+     - 0.8395
+     - 0.3802
+     - 0.6461
+     - 0.7134
+   * - ``OUTPUT_RISE_NS``
+     - 0.1533
+     - 0.2637
+     - 0.1086
+     - 0.2263
+     - 0.1751
+   * - ``OUTPUT_FALL_NS``
+     - 0.2022
+     - 0.3324
+     - 0.1447
+     - 0.2333
+     - 0.2695
    * - model read access (ns)
-     - 1.509
-     - 2.268
-     - 1.155
-     - 1.88
-     - 1.931
+     - 1.538
+     - 2.367
+     - 1.177
+     - 1.91
+     - 2
    * - transistor read access (ns)
-     - 1.546
-     - 2.323
-     - 1.159
-     - 1.937
-     - 1.967
+     - 1.569
+     - 2.386
+     - 1.182
+     - 1.984
+     - 2.018
    * - error (%)
-     - 2.379
-     - 2.377
-     - 0.306
-     - 2.929
-     - 1.821
+     - 1.947
+     - 0.808
+     - 0.458
+     - 3.725
+     - 0.872
    * - ``CLOCK_ENERGY_PJ``
-     - 4.691
-     - 3.69
-     - 6.27
-     - 3.633
-     - 3.93
+     - 3.805
+     - 2.977
+     - 5.063
+     - 2.941
+     - 3.168
    * - ``READ_ENERGY_PJ``
-     - 3.543
-     - 2.769
-     - 4.985
-     - 2.766
-     - 3.045
+     - 3.273
+     - 2.567
+     - 4.573
+     - 2.607
+     - 2.798
    * - ``WRITE_ENERGY_PJ``
-     - 2.145
-     - 1.614
-     - 2.732
-     - 1.665
-     - 1.728
+     - 1.949
+     - 1.542
+     - 2.616
+     - 1.454
+     - 1.667
    * - ``ARRAY_LEAKAGE_NA``
-     - 2.223
+     - 2.227
      - 1.507
      - 26.1
      - 1.487
      - 29.28
    * - ``HEADER_LEAKAGE_NA``
-     - 0.005145
-     - 0.003541
-     - 0.06869
-     - 0.003513
-     - 0.08572
+     - 0.007842
+     - 0.005472
+     - 0.07303
+     - 0.005377
+     - 0.08788
 
 The read access is the worse of a read of 1 after 0 at word 0 and a read of 0 after
 1 at word 15. The model reads 0.3 to 3% fast of the transistors at every corner. Its
@@ -560,9 +554,13 @@ Modes
 - Reset. RST_N low forces the powered-down state at once. We simulated RST_N
   falling 0.3 ns after the edge that samples a read and a write of the same word
   (``benches/reset_in_flight.sp``, at tt in ``make datasheet_waves`` on commit
-  d226322). GUARD falls with RST_N, so the write never reaches its row and the word
+  c949e9e). GUARD falls with RST_N, so the write never reaches its row and the word
   keeps its old data, RD read 0 before the next edge, and the read after the
   wake-up that follows returned the old word. No other cell changed state.
+- Power-up. VDD and VDDAO may rise in either order, with RST_N held low until both
+  are in range. In ``make powerup`` at slow and fast on commit 5853ec1 no wordline
+  passed 0.184 V before the first access, READY stayed below 0.18 V in reset, and no
+  cell changed state after RST_N rose (``doc/powerup.rst``).
 
 Not checked
 -----------
@@ -576,8 +574,5 @@ Not checked
   which gives the headers their full drain voltage.
 - Only the array and the read decoder are drawn. Every other block is schematic
   with estimated wire loads, and the sequencer's routed layout is not simulated.
-- The power-up runs miss the 0.2 V that we hold the wordlines to at slow in both
-  rail orders and at fast with VDDAO first, while VDDAO is ramping and before any
-  cell holds data, as ``doc/powerup.rst`` records.
 - The model's time constant of VDDP under the weak header is not measured, and the
   sequencer's leakage is not in the model's ``I_VDDAO_UA``.

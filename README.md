@@ -51,11 +51,9 @@ the kit's cell SPICE. The model's row compares the real-number model with a tran
 read of the whole circuit at the same corner, the logic rows run the model and the
 sequencer RTL in Icarus, and the flow rows come from the routed sequencer.
 
-The **CI run** made them: `.ci/run` on a clean clone of commit d226322 with an empty
-HOME, on 8 cores. Its `signoff run signoff/abalone_file.toml` ended in `SIGNOFF OPEN`,
-with only the two active-power rows failing, both listed in `signoff/pending`, and its
-`signoff run signoff/array.toml` and `signoff run signoff/read_decoder.toml` ended in
-`SIGNOFF PASS`. Every whole-circuit bench runs with trapezoidal integration and a 100 ps
+The **CI run** made them: `.ci/run` on a clean clone of commit 97589d6 with an empty
+HOME, on 8 cores. Its `signoff run` of `signoff/abalone_file.toml`,
+`signoff/array.toml` and `signoff/read_decoder.toml` each ended in `SIGNOFF PASS`. Every whole-circuit bench runs with trapezoidal integration and a 100 ps
 largest step, and checks all 256 cells' final states against the contents that its
 sequence implies. All of them ended with no cell in a wrong state.
 
@@ -64,24 +62,23 @@ sequence implies. All of them ended with no cell in a wrong state.
 | row | corners | worst figure | limit | netlist | status |
 |---|---|---|---|---|---|
 | function_typical | tt | 0 wrong bits | 0 | extracted array and decoder | met |
-| read_access | tt, slow, fast, sf, fs | 2.324 ns at slow | at most 4.0 ns | extracted array and decoder | met |
+| read_access | tt, slow, fast, sf, fs | 2.407 ns at slow | at most 4.0 ns | extracted array and decoder | met |
 | march | tt, slow, fast, sf, fs | 0 wrong bits | 0 | extracted array and decoder | met |
-| wake_up | tt, slow, fast, sf, fs | 21.95 ns at slow | at most 30 ns | extracted array and decoder | met |
-| powerdown_current | fast | 0.054 uA | at most 1.5 uA | extracted array and decoder | met |
+| wake_up | tt, slow, fast, sf, fs | 22.01 ns at slow | at most 30 ns | extracted array and decoder | met |
+| powerdown_current | fast | 0.055 uA | at most 1.5 uA | extracted array and decoder | met |
 | write_margin | slow, 100 samples | 388.6 mV | at least 150 mV | schematic cell | met |
 | hold_margin | fast at 1.62 V, 100 samples | 567.9 mV | at least 350 mV | schematic cell | met |
-| active_power | tt | 0.885 mW | at most 0.8 mW | extracted array and decoder | missed, pending |
-| read_access_stretch | tt | 1.548 ns | at most 2.5 ns | extracted array and decoder | met |
+| active_power | tt | 0.794 mW | at most 0.8 mW | extracted array and decoder | met |
+| read_access_stretch | tt | 1.570 ns | at most 2.5 ns | extracted array and decoder | met |
 | march_150 | tt | 0 wrong bits | 0 | extracted array and decoder | met |
 | read_bitline_delay | tt, slow, fast | 0.423 ns at slow | at most 0.5 ns | extracted array | met |
-| read_wordline_delay | tt, slow, fast | 0.740 ns at slow | at most 0.8 ns | extracted decoder | met |
+| read_wordline_delay | tt, slow, fast | 0.772 ns at slow | at most 0.8 ns | extracted decoder | met |
 | sequencer_sequence | tt, slow, fast | 0 wrong levels | 0 | kit cells | met |
 | cell_leakage | fast | 0.104 nA | at most 3.1 nA | schematic cell | met |
-| replica_margin | tt, 30 samples | 182.7 ps | at least 10 ps | extracted decoder | met |
-| unselected_read_wordline | tt, 30 samples | 1.85 mV | at most 200 mV | extracted decoder | met |
-| replica_mismatch | slow, 30 samples | 289.0 ps | at least 200 ps | extracted decoder, schematic columns | met |
-| active_power_worst_pattern | tt | 0.909 mW | at most 0.8 mW | extracted array and decoder | missed, pending |
-| model_agreement | tt, slow, fast, sf, fs | 2.93% at sf | at most 15% | model against extracted array and decoder | met |
+| replica_margin | tt, 30 samples | 189.6 ps | at least 10 ps | extracted decoder | met |
+| unselected_read_wordline | tt, 30 samples | 1.66 mV | at most 200 mV | extracted decoder | met |
+| replica_mismatch | slow, 30 samples | 288.9 ps | at least 200 ps | extracted decoder, schematic columns | met |
+| model_agreement | tt, slow, fast, sf, fs | 3.73% at sf | at most 15% | model against extracted array and decoder | met |
 | logic_bench | none | 0 failures | 0 | model and sequencer RTL | met |
 | logic_reset | none | 0 unknowns | 0 | model and sequencer RTL | met |
 | flow_violations | none | 0 | 0 | routed sequencer | met |
@@ -92,38 +89,36 @@ sequence implies. All of them ended with no cell in a wrong state.
 read_bitline_delay belongs to `signoff/array.toml` and read_wordline_delay to
 `signoff/read_decoder.toml`. Both found no DRC error in Magic or KLayout and an LVS
 match in netgen, for each block alone and, in the decoder's configuration, for the two
-abutted (`doc/layout.rst`). replica_mismatch and active_power_worst_pattern are the
-project's own rows. The first puts mismatch between the replica column and two data
-columns at the ends of the wordline, and the second holds the locked active-power limit
-at the worst pattern that a busy DSP can make. The planted faults are all caught.
+abutted (`doc/layout.rst`). replica_mismatch is the project's own row, and puts
+mismatch between the replica column and two data columns at the ends of the wordline.
+The planted faults are all caught.
 
 | fault | slip | caught by |
 |---|---|---|
 | bitcell_short_pullup | one bitcell pull-up at minimum length | cell_leakage, 3.73 nA |
-| header_bank_narrow | strong header bank 16 um wide for 160 um | model_agreement, 15.0 to 26.1% |
+| header_bank_narrow | strong header bank 16 um wide for 160 um | model_agreement, 13.6 to 23.5% |
 | sequencer_clamp_early | clamps and GUARD released at the edge that turns the strong headers on | logic_bench, 16 failures |
 | row_stack_narrow | drawn row NAND stack 1.16 um for 1.26 um | LVS of rdecoder |
 | read_stack_narrow | drawn read stack 0.38 um for 0.42 um in every cell | LVS of array |
 
-Active power fails. In the same run, random reads and writes drew 0.814 mW, reads of
-all-ones words with writes flipping every bit 0.885 mW, and the worst pattern, with
-every address, data and RD bit of both ports flipping in every cycle, 0.909 mW. The
-signed-off tree of 49c8d38 drew 0.783 mW for the flipping data with the array's and
-the write decoder's first wire estimates. The write decoder's wires, raised to what the
-drawn read decoder shows, and the drawn array's wires, heavier than their estimates on
-every bitline and wordline, added more than the precharge, RD driver and clock trims
-took off (`doc/failures.rst`). The locked row keeps random and flipping data, and moves
-to the worst pattern once the design meets it there.
+Active power is the worst of three patterns with both ports busy in every cycle. In the
+same run random reads and writes drew 0.711 mW, reads of all-ones words with writes
+flipping every bit 0.794 mW, and the worst pattern, with every address, data and RD bit
+of both ports flipping in every cycle, 0.792 mW. The drawn read decoder and array had
+put the worst pattern at 0.909 mW. The decoder's strips stacked beside its rows, the
+write decoder's wires taken from that extraction, and smaller decoder, phase clock,
+write driver and RD stages brought it under 0.8 mW, about 10% over the 0.72 mW that
+we aim at (`doc/failures.rst`).
 
 ### Figures at each corner
 
 | corner | read access (ns) | wake-up (ns) | read bitline delay (ns) | read wordline delay (ns) | model error (%) |
 |---|---|---|---|---|---|
-| tt | 1.548 | 21.16 | 0.249 | 0.511 | 2.38 |
-| slow | 2.324 | 21.95 | 0.423 | 0.740 | 2.38 |
-| fast | 1.175 | 20.81 | 0.174 | 0.403 | 0.31 |
-| sf | 1.949 | 21.58 | not run | not run | 2.93 |
-| fs | 1.968 | 21.57 | not run | not run | 1.82 |
+| tt | 1.570 | 21.19 | 0.249 | 0.532 | 1.95 |
+| slow | 2.407 | 22.01 | 0.423 | 0.772 | 0.81 |
+| fast | 1.192 | 20.82 | 0.174 | 0.419 | 0.46 |
+| sf | 1.982 | 21.62 | not run | not run | 3.73 |
+| fs | 2.040 | 21.60 | not run | not run | 0.87 |
 
 All from the CI run. In the powerdown run at fast, with every address and data pin
 held high, VDD drew 0.009 uA and VDDAO 0.040 uA. The cell margin runs gave write margins
@@ -145,18 +140,16 @@ These run outside CI, and their notes name their runs.
   crossings' cell_margin runs met their rows. Read access was at most 2.281 ns and the
   march lost no bit where the supplies part.
 - `make powerup` ramps the rails in either order at slow and fast
-  (`doc/powerup.rst`). On commit d226322 no cell changed state and READY rose with
-  VDDP above 95% of VDD in all four runs. With VDD first at fast, which failed
-  before, the read wordlines stayed under 0.2 V, but the drawn array's wordlines
-  follow the VDDAO ramp by coupling until the clamps switch, and reached 0.385 V,
-  0.287 V and 0.232 V in the other three runs, before any cell held data. That miss
-  is listed in `signoff/pending`.
-- `make array_plot` and `make layout_plot` draw `doc/array_layout.png` and
-  `doc/rdecoder_layout.png` from the GDS (`doc/layout.rst`).
+  (`doc/powerup.rst`). On commit 5853ec1 all four runs ended with no failure. The
+  highest wordline reached 0.184 V, read wordline with VDDAO first at slow, no cell
+  changed state after RST_N, and READY rose with VDDP above 95% of VDD.
+- `make array_plot` draws `doc/array_layout.png` and `doc/bitcell_layout.png` from
+  the GDS on commit dac27aa, and `make layout_plot` draws `doc/rdecoder_layout.png`
+  on commit 97589d6 (`doc/layout.rst`).
 - `make datasheet_waves` runs the model's reference read and the wake-up bench at tt
   with their waveforms written out, and the reset-in-flight bench. On commit
-  d226322 all three ended with no failure, and `make datasheet_plots` drew the
-  datasheet's curves from them and from the CI run's `values.csv`.
+  c949e9e all three ended with no failure, and `make datasheet_plots` drew the
+  datasheet's curves from them and from the `values.csv` of the CI run of 97589d6.
 
 ### Sequencer flow
 
@@ -199,42 +192,38 @@ slow (`doc/failures.rst`).
 
 ### Run time
 
-The CI run of commit d226322 took 36.8 minutes on 8 cores and 176 core-minutes
-(10,370 s user and 184 s system time of `/usr/bin/time`), with nothing else running
-but a sampler of the available memory, and one whole-circuit run peaked at 2,949 MiB
-(3.02 GB). Both figures are over the 30-minute aim and over the 150 core-minutes of
-the landed tree of 9b2c293 on a machine of the same kind, and `signoff/pending` lists
-that.
+The CI run of commit 97589d6 took 42.4 minutes on 8 cores and 203 core-minutes
+(11,971 s user and 207 s system time of `/usr/bin/time`), with nothing else running
+but a sampler of the available memory. One whole-circuit run peaked at 2,953 MiB
+(3.02 GB), and the machine came down to 3.2 GB available at the fullest. Both figures
+are over the 30-minute aim and over the landed tree's, whose CI run of commit 1ac6d4e
+took 39.9 minutes and 190 core-minutes on the same machine, and `signoff/pending`
+lists that.
 
-`.ci/run` now keeps 2,100 MiB beside the 2 GiB reserve for the extracted array's own
-runs, so it picked six whole-circuit runs at once from the 23.5 GB available, where it
-had picked seven. The array's and the read decoder's configurations ran beside them on
-one core each, and the machine came down to 3.4 GB available at the fullest. The
-whole-circuit configuration's rows took 31.6 minutes and its three planted faults
-5.1 minutes after them. `signoff run` starts the benches in the order of the
-specification's rows, so power started 17.8 minutes in and the stretch row's march150
-20.1 minutes in, and march150 set the end of the rows. The added core-minutes are the
-abutted decoder and array's LVS and extraction (about 400 s), the array's bitline
-runs (about 470 s) and the 30 replica mismatch samples (about 300 s).
+`.ci/run` keeps 2,100 MiB beside the 2 GiB reserve for the extracted array's own runs,
+so it picked six whole-circuit runs at once from the 23.5 GB available. The array's
+and the read decoder's configurations ran beside them on one core each. The
+whole-circuit configuration's rows took 36.6 minutes and its three planted faults
+5.7 minutes after them, where the model bench under header_bank_narrow ran its five
+corners two at a time. `signoff run` starts the benches in the order of the
+specification's rows, so power started 20.7 minutes in and the stretch row's march150
+23.1 minutes in, and march150 set the end of the rows. The power bench simulates 415 ns
+where it simulated 535 ns, but every whole-circuit run took 5 to 20% longer than in the
+run of 1ac6d4e, for a simulated time that did not change, and we have not found why.
 
-The CI run of commit 1ac6d4e, whose circuits and benches are those of d226322 but for
-the cell margin bench's reference rail, which is the same at every CI corner, gave the
-same verdicts and `values.csv` to the last printed digit. It took 39.9 minutes and
-190 core-minutes (11,254 s user and 176 s system), with the rows at 34.2 minutes and
-the faults at 5.5.
-
-| bench | simulated time (ns) | wall time of one run in the CI run of d226322 (s) | corners in CI |
+| bench | simulated time (ns) | wall time of one run in the CI run of 97589d6 (s) | corners in CI |
 |---|---|---|---|
-| march | 745 | 774 to 896 | tt, slow, fast, sf, fs |
-| march150 | 498 | 692 | tt |
-| power | 535 | 612 | tt |
-| wakeup | 205 | 202 to 232 | tt, slow, fast, sf, fs |
-| read_access | 145 | 161 to 179 | tt, slow, fast, sf, fs |
-| powerdown | 305 | 190 | fast |
-| smoke | 125 | 142 | tt |
-| replica_mismatch | 20, block deck | about 10 for each of 30 samples | slow |
-| bitline_block | 4, extracted array alone | 99 to 193 | tt, slow, fast |
-| flow | the stock flow | 54 | none |
+| march | 745 | 922 to 1,033 | tt, slow, fast, sf, fs |
+| march150 | 498 | 806 | tt |
+| power | 415 | 569 | tt |
+| wakeup | 205 | 235 to 272 | tt, slow, fast, sf, fs |
+| read_access | 145 | 175 to 207 | tt, slow, fast, sf, fs |
+| powerdown | 305 | 244 | fast |
+| smoke | 125 | 164 | tt |
+| model | 75, and the block deck | 137 to 160 | tt, slow, fast, sf, fs |
+| replica_mismatch | 20, block deck | 10 to 17 for each of 30 samples | slow |
+| bitline_block | 4, extracted array alone | 124 to 218 | tt, slow, fast |
+| flow | the stock flow | 79 | none |
 
 Every whole-circuit bench now releases RST_N one cycle earlier than before, since the
 release is a wake-up and the first access needs only the second edge after it. That
