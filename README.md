@@ -209,7 +209,11 @@ corners two at a time. `signoff run` starts the benches in the order of the
 specification's rows, so power started 20.7 minutes in and the stretch row's march150
 23.1 minutes in, and march150 set the end of the rows. The power bench simulates 415 ns
 where it simulated 535 ns, but every whole-circuit run took 5 to 20% longer than in the
-run of 1ac6d4e, for a simulated time that did not change, and we have not found why.
+run of 1ac6d4e, for a simulated time that did not change. The circuits are not the
+cause. `signoff sim` of the smoke bench at tt on both trees, side by side on the
+otherwise idle machine after the CI run, took 153 s on the tree of 97589d6 and 164 s on
+that of c0aa9a5, whose benches are those of 1ac6d4e, so the machine ran the whole CI run
+of 97589d6 slower.
 
 | bench | simulated time (ns) | wall time of one run in the CI run of 97589d6 (s) | corners in CI |
 |---|---|---|---|
