@@ -157,8 +157,9 @@ keeps the line, buffer and row enable wires short.
 Sizes
 ~~~~~
 
-The sizes come from ``scripts/logical_effort.py`` (``doc/decoder_sizes.txt``), run
-with the wire loads of the extracted layout. Each read wordline carries the read access
+The sizes come from ``scripts/logical_effort.py`` (``doc/decoder_sizes.txt``, from
+``make sizes`` on commit dc490a9), run with the wire loads of the extracted layout of
+the stacked floor plan. Each read wordline carries the read access
 gates of 16 cells and the replica stack, 0.42 um each, and 21.8 fF of wire in the
 abutted pair, 19.7 fF of it in the array and 7.4 fF of that coupled to the write
 wordline of the same row. That is 32.5 fF in all, against the 34.1 fF of 16 gates of
@@ -190,33 +191,33 @@ and load, so it still times WLEN. Eight stages depart from the script's sizes.
      - the data devices shrink with the buffer that loads them, the nine feet load ph
        and the nine precharge devices load pre_n, which has the whole low phase
    * - line_buffer
-     - 2.52 / 5.04
+     - 2.43 / 4.85
      - 0.42 / 2.91
      - six lines discharge in every read, so every size below logical effort saves
        charge, and only the buffer's rise and the driver's fall are timed
    * - line_driver
-     - 4.52 / 9.04
+     - 4.10 / 8.19
      - 1.90 / 1.00
      - as the buffer, and the line only recovers in the low phase
    * - wlen_nand3
-     - 4.09 / 2.73
+     - 4.08 / 2.72
      - 3.49 / 1.37 on done and en, 2.74 on ph
      - the lighter line stages made the replica path faster, and the smaller stack
        keeps wlen_margin where it was. ph ends the phase before done or en falls,
        so only its pull-up keeps the full width
    * - wlen_driver
-     - 5.47 / 10.94
+     - 5.43 / 10.86
      - 4.15 / 9.40
      - the PMOS sits below its size with the stack, for the same margin. The NMOS
        drops WLEN at the phase end as soon as before, since its gate is lighter
    * - row_nand3
-     - 1.60 / 1.06
+     - 1.60 / 1.07
      - 1.26 / 0.42 on pa and pb, 1.09 on WLEN
      - the stack at the unit NAND3 width saves 0.09 pJ a read for 18 ps at slow. The
        pull-ups on pa and pb only hold wl_n high in unselected rows, and the one on
        WLEN releases the wordline ahead of the bitline precharge
    * - row_driver
-     - 1.91 / 3.81
+     - 1.91 / 3.82
      - 1.99 / 3.98
      - sized for the first estimate of the wordline load, within 4% of the drawn
        load's size

@@ -22,8 +22,8 @@ MINIMUM_WIDTH = 0.42
 # 21.8 fF of wire in the extraction of the abutted decoder and array, read_core, 2.1 fF
 # of it in the decoder and 7.4 fF of it to the write wordline beside it in the array.
 WORDLINE_WIRE_FF = 21.8
-LINE_WIRE_FF = 24.0
-WLEN_WIRE_FF = 35.0
+LINE_WIRE_FF = 19.0
+WLEN_WIRE_FF = 34.0
 DONE_WIRE_FF = 5.0
 WLEN_N_WIRE_FF = 8.0
 ROW_WIRE_FF = 4.0
