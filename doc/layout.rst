@@ -158,7 +158,7 @@ Sizes
 ~~~~~
 
 The sizes come from ``scripts/logical_effort.py`` (``doc/decoder_sizes.txt``, from
-``make sizes`` on commit dc490a9), run with the wire loads of the extracted layout of
+``make sizes`` on commit 0683f18), run with the wire loads of the extracted layout of
 the stacked floor plan. Each read wordline carries the read access
 gates of 16 cells and the replica stack, 0.42 um each, and 21.8 fF of wire in the
 abutted pair, 19.7 fF of it in the array and 7.4 fF of that coupled to the write
