@@ -571,6 +571,8 @@ Datasheet read plot on the wrong read
 The datasheet's plot titled as a read of 1 after 0 showed the read of 0 after 1 at word
 15, with RWL0 flat and RD0 falling, in the plots drawn on commit d226322. The benches
 had released RST_N one cycle earlier since the plot's window was chosen, which moved
-both reads 10 ns earlier, and the window stayed at 54.5 to 57.5 ns. It is now 44.5 to
-47.5 ns, around the read of word 0, and the plot drawn on commit c949e9e shows RWL0
-rising, RBL0 falling and RD0 rising.
+both reads 10 ns earlier, and the window stayed at 54.5 to 57.5 ns. The window now
+starts 0.5 ns before the CLK rise that precedes RD0's first rise, which is the read of
+word 0 since RD0 reads 0 from the release, so it follows the bench's timing. The plot
+drawn from the waveforms of commit c949e9e shows RWL0 rising, RBL0 falling and RD0
+rising.

@@ -56,6 +56,28 @@ def read_wave(path, nets):
     return time * 1e9, {net: data[:, 2 * i + 1] for i, net in enumerate(nets)}
 
 
+def rises(time, wave, level):
+    """The sample times at which wave has just risen through level."""
+    return time[np.flatnonzero((wave[:-1] < level) & (wave[1:] >= level)) + 1]
+
+
+def read_window(time, waves, before=0.5, after=2.5):
+    """The window around the first read of a 1, from the CLK rise that starts it.
+
+    RD0 reads 0 from the release, so its first rise is that read. The window follows the
+    bench's timing rather than a fixed time, which went stale once when the benches moved.
+    """
+    half = waves["clk"].max() / 2
+    rd_rises = rises(time, waves["rd0"], half)
+    if not rd_rises.size:
+        raise ValueError("RD0 never rises, so the wave holds no read of a 1")
+    edges = rises(time, waves["clk"], half)
+    edges = edges[edges < rd_rises[0]]
+    if not edges.size:
+        raise ValueError("no CLK rise comes before RD0 rises")
+    return (edges[-1] - before, edges[-1] + after)
+
+
 # PLOTS
 
 def figure(width=5.0, height=3.0):
@@ -139,7 +161,7 @@ def main(argv=None):
         time, waves = read_wave(arguments.read_wave, nets)
         labels = {"clk": "CLK", "rph": "read phase", "wlen": "WLEN", "rwl0": "RWL0", "rbl0": "RBL0",
                   "sle": "latch enable", "rd0": "RD0"}
-        wave_plot(time, waves, labels, (44.5, 47.5),
+        wave_plot(time, waves, labels, read_window(time, waves),
                   f"Read of a 1 after 0 at tt, {arguments.waves_run}",
                   out / "datasheet_read.png")
 

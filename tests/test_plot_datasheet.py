@@ -1,6 +1,7 @@
 import pathlib
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -61,3 +62,22 @@ def test_wave_lines_follow_save_and_tran():
     assert "tran 100p 10n\nwrdata read_wave.txt v(clk) v(rd0)" in text
     with pytest.raises(ValueError):
         datasheet_waves.with_waves("title\n.control\ntran 100p 10n\n", "read_wave", ["clk"])
+
+
+def test_read_window_from_the_clock_edge_before_rd0_rises():
+    time = np.arange(0.0, 20.0, 0.1)
+    clk = np.where((time % 10.0) >= 5.0, 1.8, 0.0)
+    rd0 = np.where(time >= 17.3, 1.8, 0.0)
+    low, high = plot_datasheet.read_window(time, {"clk": clk, "rd0": rd0})
+    assert (low, high) == pytest.approx((14.5, 17.5))
+
+
+def test_read_window_fails_without_a_rising_read():
+    time = np.arange(0.0, 20.0, 0.1)
+    clk = np.where((time % 10.0) >= 5.0, 1.8, 0.0)
+    falling = np.where(time >= 17.3, 0.0, 1.8)
+    with pytest.raises(ValueError):
+        plot_datasheet.read_window(time, {"clk": clk, "rd0": falling})
+    early = np.where(time >= 2.0, 1.8, 0.0)
+    with pytest.raises(ValueError):
+        plot_datasheet.read_window(time, {"clk": clk, "rd0": early})
