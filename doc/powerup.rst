@@ -126,7 +126,9 @@ Notes
 -----
 
 The traces below are plain ngspice runs of the signoff run decks, with a few more nets
-saved, in the same working tree.
+saved, on the working tree after commit c0aa9a5 with the two additions in it, before the
+active power trims. Like the results, they simulate the extracted array and read decoder
+and the rest of the macro as schematic.
 
 - With VDD first at slow, the read wordlines reached 0.385 V while VDDAO ramped. With
   VDDAO at 0 V both header bank gates rode up with VDD to 0.7 to 0.9 V, the banks barely
