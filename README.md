@@ -215,6 +215,12 @@ otherwise idle machine after the CI run, took 153 s on the tree of 97589d6 and 1
 that of c0aa9a5, whose benches are those of 1ac6d4e, so the machine ran the whole CI run
 of 97589d6 slower.
 
+The CI run of commit c6b41e3, whose circuits, benches and configurations are those of
+97589d6, gave the same verdicts and the same `values.csv` to the last printed digit. It
+took 45.8 minutes and 211 core-minutes (12,457 s user and 204 s system), with one run at
+3.02 GB and the machine at 3.2 GB available at the fullest, the rows at 38.5 minutes and
+the faults at 7.1.
+
 | bench | simulated time (ns) | wall time of one run in the CI run of 97589d6 (s) | corners in CI |
 |---|---|---|---|
 | march | 745 | 922 to 1,033 | tt, slow, fast, sf, fs |
