@@ -85,7 +85,7 @@ powerup: sequencer layout
 	signoff sim $(CONFIG) powerup_vdd_first powerup_vddao_first --corner slow,fast -j 4 --out build/powerup
 
 step_study: sequencer layout
-	$(PYTHON) scripts/step_study.py -j 3
+	$(PYTHON) scripts/step_study.py -j 5
 
 crossings: sequencer layout
 	$(PYTHON) scripts/crossings.py $(if $(JOBS),-j $(JOBS))

@@ -11,16 +11,16 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 REFERENCE = "trap_20ps"
-CHOSEN = "trap_100ps"
+PREVIOUS = "trap_100ps"
 SETTINGS = {
-    "trap_20ps": ("trap", "20p"),
-    "gear_100ps": ("gear", "100p"),
-    "trap_100ps": ("trap", "100p"),
-    "gear_1ns": ("gear", "1n"),
-    "trap_1ns": ("trap", "1n"),
+    "trap_20ps": {"method": "trap", "max-step": "20p", "trtol": "7", "bypass": "0"},
+    "trap_100ps": {"method": "trap", "max-step": "100p", "trtol": "7", "bypass": "0"},
+    "timing": {"method": "trap", "max-step": "300p", "trtol": "3", "bypass": "1"},
+    "function": {"method": "trap", "max-step": "300p", "trtol": "7", "bypass": "1"},
 }
 CORNERS = ["tt", "slow", "fast", "sf", "fs"]
-FIGURES = ["access_ns", "failures", "cell_failures"]
+MAIN_FIGURE = {"read_access": "access_ns", "wakeup": "wake_ns", "power": "active_mw"}
+FIGURES = ["access_ns", "wake_ns", "active_mw", "failures", "cell_failures"]
 RUN_MB = 3600
 LOAD_SECONDS = 40
 START_GATE = threading.Lock()
@@ -28,10 +28,15 @@ FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 
 def cases(settings):
-    """Each (bench, corner, setting) that the study runs, longest first."""
-    runs = [("march", "tt", s) for s in (REFERENCE, CHOSEN)]
-    runs += [("powerup_vddao_first", "slow", s) for s in (REFERENCE, CHOSEN, "gear_100ps", "gear_1ns")]
-    runs += [("read_access", c, s) for c in CORNERS for s in (REFERENCE, CHOSEN, "gear_100ps")]
+    """Each (bench, corner, setting) that the study runs, longest first.
+
+    Delays are held to the reference at every corner. The march is run for its cell check
+    and its CPU, since its 20 ps reference alone would take most of an hour.
+    """
+    runs = [("power", "tt", s) for s in (REFERENCE, PREVIOUS, "function")]
+    runs += [("wakeup", c, s) for c in CORNERS for s in (REFERENCE, "timing")]
+    runs += [("march", "tt", s) for s in (PREVIOUS, "function")]
+    runs += [("read_access", c, s) for c in CORNERS for s in (REFERENCE, PREVIOUS, "timing", "function")]
     runs += [("smoke", "tt", s) for s in SETTINGS]
     return [run for run in runs if run[2] in settings]
 
@@ -49,9 +54,9 @@ def figures(log_text):
 
 
 def deviation_pct(value, reference):
-    """Signed difference from the reference in percent; positive is slower."""
+    """Signed difference from the reference in percent; positive is slower or higher."""
     if reference <= 0:
-        raise ValueError(f"reference figure {reference} is not a delay")
+        raise ValueError(f"reference figure {reference} is not positive")
     return 100.0 * (value - reference) / reference
 
 
@@ -60,11 +65,11 @@ def deviation_pct(value, reference):
 def prepare(root, config, settings):
     text = Path(config).read_text()
     for name in settings:
-        method, step = SETTINGS[name]
         folder = root / name
         folder.mkdir(parents=True, exist_ok=True)
-        subprocess.run([sys.executable, "scripts/make_benches.py", "--out", str(folder),
-                        "--method", method, "--max-step", step], check=True)
+        options = [item for key, value in SETTINGS[name].items() for item in (f"--{key}", value)]
+        subprocess.run([sys.executable, "scripts/make_benches.py", "--out", str(folder), *options],
+                       check=True)
         (folder / "study.toml").write_text(text.replace('deck = "benches/', f'deck = "{folder}/'))
 
 
@@ -104,16 +109,17 @@ def run(root, bench, corner, setting):
 
 def table(results):
     reference = {(b, c): f for b, c, s, f, _ in results if s == REFERENCE}
-    lines = ["| bench | corner | setting | read access (ns) | from 20 ps (%) | failures | cell failures | CPU (s) |",
+    lines = ["| bench | corner | setting | figure | from 20 ps (%) | failures | cell failures | CPU (s) |",
              "|---|---|---|---|---|---|---|---|"]
     for bench, corner, setting, found, cpu in results:
         if found is None:
             lines.append(f"| {bench} | {corner} | {setting} | run failed | | | | {cpu:.0f} |")
             continue
-        delay = found.get("access_ns")
-        base = (reference.get((bench, corner)) or {}).get("access_ns")
-        shift = "" if delay is None or base is None else f"{deviation_pct(delay, base):+.2f}"
-        shown = "" if delay is None else f"{delay:.4f}"
+        name = MAIN_FIGURE.get(bench)
+        value = found.get(name)
+        base = (reference.get((bench, corner)) or {}).get(name)
+        shift = "" if value is None or base is None else f"{deviation_pct(value, base):+.2f}"
+        shown = "" if value is None else f"{name} {value:.4f}"
         lines.append(f"| {bench} | {corner} | {setting} | {shown} | {shift} | {found['failures']:.0f} "
                      f"| {found['cell_failures']:.0f} | {cpu:.0f} |")
     return "\n".join(lines)
@@ -123,7 +129,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--config", default="signoff/abalone_file.toml")
     parser.add_argument("--out", default="build/step_study")
-    parser.add_argument("-j", type=int, default=4, help="runs at once, each about 3 GB")
+    parser.add_argument("-j", type=int, default=5, help="runs at once, each about 3 GB")
     parser.add_argument("--settings", nargs="*", default=list(SETTINGS))
     arguments = parser.parse_args()
     root = Path(arguments.out)
