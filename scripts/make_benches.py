@@ -25,8 +25,9 @@ WORST_CYCLES = 4      # two periods of the worst pattern
 
 # TRANSIENT SETTINGS
 # Chosen by the step study in doc/step_study.rst against a 20 ps largest step. A bench whose
-# figure is a delay takes the tighter truncation error, since ngspice's own puts read access
-# up to 3% slow. Bypass skips the evaluation of devices whose terminals have not moved.
+# figure is a delay or a level takes the tighter truncation error, since ngspice's own puts
+# read access up to 3% slow. Bypass skips the evaluation of devices whose terminals have not
+# moved.
 @dataclass
 class Transient:
     method: str = "trap"
@@ -80,7 +81,7 @@ class Bench:
     period_ns: float = 10.0
     cycles: list = field(default_factory=list)
     tail_ns: float = 0.0
-    timed: bool = False     # its figure is a delay, so it runs at the timing settings
+    timed: bool = False     # its figure is a delay or a level, so it runs at the timing settings
 
     def edge(self, k):
         return FIRST_EDGE_NS + k * self.period_ns
@@ -390,10 +391,9 @@ def march_bench(title, period_ns):
     pending = march_element(bench, up, one, pending)
     pending = march_element(bench, down, zero, pending)
     pending = march_element(bench, down, one, pending)
-    bench.write(*pending)
 
     # read, idle, sample: RD must hold through a cycle with no read
-    bench.read(3)
+    bench.read_write(3, *pending)
     bench.sample("held through an idle cycle")
 
     # read and write of one word in one cycle returns the old data
@@ -599,11 +599,17 @@ def power():
     bench.read_write(WORDS - 1, 0, ALL_ONES)
     bench.read_write(0, WORDS - 1, 0x0000)
     worst_start = len(bench.cycles) + 1
-    for i in range(WORST_CYCLES + 1):
+    for i in range(WORST_CYCLES + 2):
         if i % 2:
             bench.read_write(WORDS - 1, 10, 0x0000)
         else:
             bench.read_write(0, 5, ALL_ONES)
+
+    # The pattern's next cycle is launched inside the window's last cycle, as in every cycle
+    # before it, and the run stops at the window's end, before that cycle's edge. Its write
+    # repeats one already made, so the cell check does not depend on the edge it never reaches.
+    bench.cycles[-1].check = ""
+    bench.tail_ns = -bench.period_ns
 
     windows = {"random": (random_start, random_start + RANDOM_CYCLES),
                "toggle": (toggle_start, toggle_start + TOGGLE_CYCLES),
@@ -631,7 +637,7 @@ def powerup(first):
     offset gives it, and from RST_N's release on none may change but the words written.
     """
     later = "vddao" if first == "vdd" else "vdd"
-    bench = Bench(f"abalone_file power-up, {first.upper()} first")
+    bench = Bench(f"abalone_file power-up, {first.upper()} first", timed=True)
     bench.add(9, rst_n=0)
     settled = bench.edge(8)   # both rails up, RST_N still low
     bench.add(3)
