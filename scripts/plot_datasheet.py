@@ -78,6 +78,32 @@ def read_window(time, waves, before=0.5, after=2.5):
     return (edges[-1] - before, edges[-1] + after)
 
 
+def falls(time, wave, level):
+    """The sample times at which wave has just fallen through level."""
+    return time[np.flatnonzero((wave[:-1] >= level) & (wave[1:] < level)) + 1]
+
+
+def wakeup_window(time, waves, before=10.0, after=10.0):
+    """The window from PD's first rise to the first RD0 rise after PD falls again.
+
+    That rise is the first read after the wake-up, so the window holds the entry, the
+    collapse of VDDP and the release wherever the bench puts them.
+    """
+    half = waves["clk"].max() / 2
+    pd_rises = rises(time, waves["pd"], half)
+    if not pd_rises.size:
+        raise ValueError("PD never rises, so the wave holds no power-down")
+    pd_falls = falls(time, waves["pd"], half)
+    pd_falls = pd_falls[pd_falls > pd_rises[0]]
+    if not pd_falls.size:
+        raise ValueError("PD never falls after it rises, so the wave holds no wake-up")
+    rd_rises = rises(time, waves["rd0"], half)
+    rd_rises = rd_rises[rd_rises > pd_falls[0]]
+    if not rd_rises.size:
+        raise ValueError("RD0 never rises after the release, so the wave holds no read")
+    return (pd_rises[0] - before, rd_rises[0] + after)
+
+
 # PLOTS
 
 def figure(width=5.0, height=3.0):
@@ -169,7 +195,7 @@ def main(argv=None):
         time, waves = read_wave(arguments.wakeup_wave, nets)
         labels = {"clk": "CLK", "pd": "PD", "hdr_weak_n": "HDR_WEAK_N", "hdr_n": "HDR_N", "vddp": "VDDP",
                   "clamp": "CLAMP", "guard": "GUARD", "ready": "READY", "rd0": "RD0"}
-        wave_plot(time, waves, labels, (70.0, 160.0),
+        wave_plot(time, waves, labels, wakeup_window(time, waves),
                   f"Power-down and wake-up at tt, {arguments.waves_run}", out / "datasheet_wakeup.png",
                   stacked=True)
     except (OSError, ValueError) as error:

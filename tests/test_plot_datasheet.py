@@ -81,3 +81,25 @@ def test_read_window_fails_without_a_rising_read():
     early = np.where(time >= 2.0, 1.8, 0.0)
     with pytest.raises(ValueError):
         plot_datasheet.read_window(time, {"clk": clk, "rd0": early})
+
+
+def test_wakeup_window_from_pd_rise_to_the_first_read_after_release():
+    time = np.arange(0.0, 100.0, 0.1)
+    clk = np.where((time % 10.0) >= 5.0, 1.8, 0.0)
+    pd = np.where((time >= 25.3) & (time < 55.3), 1.8, 0.0)
+    rd0 = np.where((time >= 17.0) & (time < 40.0) | (time >= 77.2), 1.8, 0.0)
+    low, high = plot_datasheet.wakeup_window(time, {"clk": clk, "pd": pd, "rd0": rd0})
+    assert (low, high) == pytest.approx((15.3, 87.2))
+
+
+def test_wakeup_window_fails_without_a_release_or_a_read():
+    time = np.arange(0.0, 100.0, 0.1)
+    clk = np.where((time % 10.0) >= 5.0, 1.8, 0.0)
+    asleep = np.where(time >= 25.3, 1.8, 0.0)
+    rd0 = np.where(time >= 77.2, 1.8, 0.0)
+    with pytest.raises(ValueError):
+        plot_datasheet.wakeup_window(time, {"clk": clk, "pd": asleep, "rd0": rd0})
+    pd = np.where((time >= 25.3) & (time < 55.3), 1.8, 0.0)
+    early = np.where(time >= 17.0, 1.8, 0.0)
+    with pytest.raises(ValueError):
+        plot_datasheet.wakeup_window(time, {"clk": clk, "pd": pd, "rd0": early})
