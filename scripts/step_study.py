@@ -27,7 +27,7 @@ START_GATE = threading.Lock()
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 
-def cases(settings):
+def cases(settings, benches=None):
     """Each (bench, corner, setting) that the study runs, longest first.
 
     Delays are held to the reference at every corner. The march is run for its cell check
@@ -38,7 +38,7 @@ def cases(settings):
     runs += [("march", "tt", s) for s in (PREVIOUS, "function")]
     runs += [("read_access", c, s) for c in CORNERS for s in (REFERENCE, PREVIOUS, "timing", "function")]
     runs += [("smoke", "tt", s) for s in SETTINGS]
-    return [run for run in runs if run[2] in settings]
+    return [run for run in runs if run[2] in settings and (benches is None or run[0] in benches)]
 
 
 def figures(log_text):
@@ -131,12 +131,13 @@ def main():
     parser.add_argument("--out", default="build/step_study")
     parser.add_argument("-j", type=int, default=5, help="runs at once, each about 3 GB")
     parser.add_argument("--settings", nargs="*", default=list(SETTINGS))
+    parser.add_argument("--benches", nargs="*", help="only these benches")
     arguments = parser.parse_args()
     root = Path(arguments.out)
     (root / "out").mkdir(parents=True, exist_ok=True)
     prepare(root, arguments.config, arguments.settings)
     with ThreadPoolExecutor(arguments.j) as pool:
-        results = list(pool.map(lambda case: run(root, *case), cases(arguments.settings)))
+        results = list(pool.map(lambda case: run(root, *case), cases(arguments.settings, arguments.benches)))
     report = table(results)
     (root / "table.md").write_text(report + "\n")
     print(report)

@@ -44,3 +44,9 @@ def test_table_holds_each_bench_to_its_own_reference_figure():
     assert "| access_ns 2.0200 | +1.00 |" in lines[3]
     assert "| access_ns 1.0000 |  |" in lines[4]
     assert "| active_mw 0.7920 | -1.00 |" in lines[6]
+
+
+def test_cases_keep_only_the_benches_and_settings_asked_for():
+    chosen = step_study.cases(["trap_20ps"], ["power"])
+    assert chosen == [("power", "tt", "trap_20ps")]
+    assert all(run[0] == "read_access" for run in step_study.cases(list(step_study.SETTINGS), ["read_access"]))
