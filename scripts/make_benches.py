@@ -26,7 +26,7 @@ WORST_CYCLES = 4      # two periods of the worst pattern
 # TRANSIENT SETTINGS
 # Chosen by the step study in doc/step_study.rst against a 20 ps largest step. A bench whose
 # figure is a delay or a level takes the tighter truncation error, since ngspice's own puts
-# read access up to 3% slow. Bypass skips the evaluation of devices whose terminals have not
+# read access up to 4% slow. Bypass skips the evaluation of devices whose terminals have not
 # moved.
 @dataclass
 class Transient:

@@ -131,3 +131,28 @@ def test_deck_checks_carry_the_expected_words():
         contents[word] = data
     assert final == [str(w) for w in contents]
     assert text.count(".ic v(xdut.xarray.xcell_") == 256
+
+
+# TRANSIENT SETTINGS
+
+def settings(deck):
+    options = re.search(r"^\.options (.*)$", deck, re.M).group(1)
+    step = re.search(r"^tran \S+ \S+ 0 (\S+) uic$", deck, re.M).group(1)
+    return options, step
+
+
+def test_delay_benches_take_the_tight_truncation_and_the_others_the_default():
+    assert settings(make_benches.read_access()) == ("method=trap trtol=3 bypass=1", "300p")
+    assert settings(make_benches.wakeup()) == ("method=trap trtol=3 bypass=1", "300p")
+    assert settings(make_benches.march_bench("march", 10.0)) == ("method=trap trtol=7 bypass=1", "300p")
+    assert settings(make_benches.power()) == ("method=trap trtol=7 bypass=1", "300p")
+
+
+def test_power_run_stops_at_the_worst_window_end_after_launching_the_next_cycle():
+    deck = make_benches.power()
+    stop = float(re.search(r"^tran \S+ (\S+)n ", deck, re.M).group(1))
+    ends = [float(t) for t in re.findall(r"i\(vvdd\) from=\S+n to=(\S+)n", deck)]
+    assert stop == pytest.approx(max(ends))
+    wa0 = re.search(r"^vwa0 wa0_source 0 pwl\((.*)\)$", deck, re.M).group(1).split()
+    last_launch = float(wa0[-2].rstrip("n"))
+    assert stop - make_benches.Bench("").period_ns < last_launch < stop
