@@ -111,7 +111,7 @@ the first access is taken at edge 1.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the CI run of commit 97589d6 (``.ci/run`` on a clean
+Every figure below comes from the CI run of commit 77d9226 (``.ci/run`` on a clean
 clone, ``signoff run signoff/abalone_file.toml``). The whole-circuit rows simulate
 the extracted netlists of the array and the read decoder with the capacitance of
 their drawn wires, and the rest of the macro as schematic with estimated wire loads. The cell rows use the
@@ -131,33 +131,33 @@ transistor read of the whole circuit at the same corner. The corners are tt (1.8
      - netlist
    * - read_access
      - tt
-     - 1.57 ns
+     - 1.553 ns
      - at most 4 ns
-     - 2.43 ns
+     - 2.447 ns
      - whole circuit, extracted array and decoder
    * - read_access
      - slow
-     - 2.407 ns
+     - 2.366 ns
      - at most 4 ns
-     - 1.593 ns
+     - 1.634 ns
      - whole circuit, extracted array and decoder
    * - read_access
      - fast
-     - 1.192 ns
+     - 1.176 ns
      - at most 4 ns
-     - 2.808 ns
+     - 2.824 ns
      - whole circuit, extracted array and decoder
    * - read_access
      - sf
-     - 1.982 ns
+     - 1.949 ns
      - at most 4 ns
-     - 2.018 ns
+     - 2.051 ns
      - whole circuit, extracted array and decoder
    * - read_access
      - fs
-     - 2.04 ns
+     - 1.998 ns
      - at most 4 ns
-     - 1.96 ns
+     - 2.002 ns
      - whole circuit, extracted array and decoder
    * - march
      - tt
@@ -191,37 +191,37 @@ transistor read of the whole circuit at the same corner. The corners are tt (1.8
      - whole circuit, extracted array and decoder
    * - wake_up
      - tt
-     - 21.19 ns
+     - 21.17 ns
      - at most 30.00 ns
-     - 8.812 ns
+     - 8.829 ns
      - whole circuit, extracted array and decoder
    * - wake_up
      - slow
-     - 22.01 ns
+     - 21.98 ns
      - at most 30.00 ns
-     - 7.986 ns
+     - 8.021 ns
      - whole circuit, extracted array and decoder
    * - wake_up
      - fast
-     - 20.82 ns
+     - 20.8 ns
      - at most 30.00 ns
-     - 9.178 ns
+     - 9.198 ns
      - whole circuit, extracted array and decoder
    * - wake_up
      - sf
-     - 21.62 ns
+     - 21.61 ns
      - at most 30.00 ns
-     - 8.378 ns
+     - 8.387 ns
      - whole circuit, extracted array and decoder
    * - wake_up
      - fs
-     - 21.6 ns
+     - 21.57 ns
      - at most 30.00 ns
-     - 8.402 ns
+     - 8.43 ns
      - whole circuit, extracted array and decoder
    * - powerdown_current
      - fast
-     - 0.05523 uA
+     - 0.05521 uA
      - at most 1.5 uA
      - 1.445 uA
      - whole circuit, extracted array and decoder
@@ -239,9 +239,9 @@ transistor read of the whole circuit at the same corner. The corners are tt (1.8
      - schematic cell
    * - active_power
      - tt
-     - 0.7937 mW
+     - 0.7961 mW
      - at most 0.8 mW
-     - 0.006334 mW
+     - 0.003883 mW
      - whole circuit, extracted array and decoder
    * - function_typical
      - tt
@@ -251,33 +251,33 @@ transistor read of the whole circuit at the same corner. The corners are tt (1.8
      - whole circuit, extracted array and decoder
    * - model_agreement
      - tt
-     - 1.947 %
+     - 1.766 %
      - at most 15.00 %
-     - 13.05 %
+     - 13.23 %
      - model against the whole circuit, extracted array and decoder
    * - model_agreement
      - slow
-     - 0.808 %
+     - 2.152 %
      - at most 15.00 %
-     - 14.19 %
+     - 12.85 %
      - model against the whole circuit, extracted array and decoder
    * - model_agreement
      - fast
-     - 0.458 %
+     - 1.734 %
      - at most 15.00 %
-     - 14.54 %
+     - 13.27 %
      - model against the whole circuit, extracted array and decoder
    * - model_agreement
      - sf
-     - 3.725 %
+     - 3.918 %
      - at most 15.00 %
-     - 11.28 %
+     - 11.08 %
      - model against the whole circuit, extracted array and decoder
    * - model_agreement
      - fs
-     - 0.872 %
+     - 1.525 %
      - at most 15.00 %
-     - 14.13 %
+     - 13.47 %
      - model against the whole circuit, extracted array and decoder
    * - logic_bench
      - no corner
@@ -311,9 +311,9 @@ transistor read of the whole circuit at the same corner. The corners are tt (1.8
      - routed sequencer
    * - read_access_stretch
      - tt
-     - 1.57 ns
+     - 1.553 ns
      - at most 2.5 ns (stretch)
-     - 0.9302 ns
+     - 0.9473 ns
      - whole circuit, extracted array and decoder
    * - march_150
      - tt
@@ -351,6 +351,12 @@ transistor read of the whole circuit at the same corner. The corners are tt (1.8
      - at most 3.1 nA
      - 2.996 nA
      - schematic cell
+   * - header_droop
+     - fast
+     - 4.517 %
+     - at most 5 % (project row)
+     - 0.4829 %
+     - whole circuit, extracted array and decoder
    * - replica_margin
      - tt, least of 30 samples
      - 189.6 ps
@@ -371,12 +377,14 @@ transistor read of the whole circuit at the same corner. The corners are tt (1.8
      - replica and two data columns, extracted decoder
 
 Active power is the worst of three patterns with both ports busy in every cycle:
-random reads and writes (0.711 mW), reads of all-ones words with writes flipping every
-bit (0.794 mW), and the worst pattern, with every address, data and RD bit of both
-ports flipping in every cycle (0.792 mW). It holds 0.8 mW at each, and misses the
-0.72 mW that we aim at by about 10% (``doc/failures.rst``). The replica_mismatch row holds the output latch
-opening at least 200 ps after the later of two data columns' sense outputs, under
-mismatch at slow, so that RD cannot glitch.
+random reads and writes (0.713 mW), reads of all-ones words with writes flipping every
+bit (0.796 mW), and the worst pattern, with every address, data and RD bit of both
+ports flipping in every cycle (0.796 mW). It holds 0.8 mW at each, and misses the
+0.72 mW that we aim at by about 11% (``doc/failures.rst``). The header_droop row holds
+VDDP within 5% of VDD through the read access bench's timed reads. The drop was 3.83%,
+3.36%, 4.52%, 4.08% and 3.77% at tt, slow, fast, sf and fs. The replica_mismatch row
+holds the output latch opening at least 200 ps after the later of two data columns'
+sense outputs, under mismatch at slow, so that RD cannot glitch.
 In the power-down run at fast, with every address and data pin held high, VDD drew
 0.009 uA and VDDAO 0.040 uA. The array's and the read decoder's own configurations
 gave a read bitline delay of 0.249, 0.423 and 0.174 ns against 0.5 ns, and a read
@@ -444,83 +452,83 @@ The parameters at each corner, from the same CI run:
      - sf
      - fs
    * - ``CLOCK_NS``
-     - 0.2488
-     - 0.3448
-     - 0.2048
-     - 0.3138
-     - 0.298
+     - 0.2477
+     - 0.3439
+     - 0.1991
+     - 0.3112
+     - 0.2924
    * - ``PREDECODE_NS``
-     - 0.1898
-     - 0.2925
-     - 0.1505
-     - 0.2375
-     - 0.2567
+     - 0.1894
+     - 0.2818
+     - 0.1432
+     - 0.2279
+     - 0.2545
    * - ``REPLICA_NS``
-     - 0.2014
-     - 0.3142
-     - 0.163
-     - 0.2591
-     - 0.2454
+     - 0.2
+     - 0.2904
+     - 0.1582
+     - 0.2579
+     - 0.2399
    * - ``WORDLINE_NS``
-     - 0.1711
-     - 0.244
-     - 0.1334
-     - 0.2199
-     - 0.2167
+     - 0.1686
+     - 0.2448
+     - 0.1321
+     - 0.2125
+     - 0.2118
    * - ``BITLINE_NS``
-     - 0.525
-     - 0.8395
-     - 0.3802
-     - 0.6461
-     - 0.7134
+     - 0.5204
+     - 0.8274
+     - 0.3816
+     - 0.6263
+     - 0.7004
    * - ``OUTPUT_RISE_NS``
-     - 0.1533
-     - 0.2637
-     - 0.1086
-     - 0.2263
-     - 0.1751
+     - 0.1517
+     - 0.2517
+     - 0.1054
+     - 0.2387
+     - 0.1629
    * - ``OUTPUT_FALL_NS``
-     - 0.2022
-     - 0.3324
-     - 0.1447
-     - 0.2333
-     - 0.2695
+     - 0.1978
+     - 0.3164
+     - 0.1411
+     - 0.228
+     - 0.2623
    * - model read access (ns)
-     - 1.538
-     - 2.367
-     - 1.177
-     - 1.91
-     - 2
+     - 1.524
+     - 2.305
+     - 1.155
+     - 1.874
+     - 1.961
    * - transistor read access (ns)
-     - 1.569
-     - 2.386
-     - 1.182
-     - 1.984
-     - 2.018
+     - 1.551
+     - 2.356
+     - 1.175
+     - 1.95
+     - 1.991
    * - error (%)
-     - 1.947
-     - 0.808
-     - 0.458
-     - 3.725
-     - 0.872
+     - 1.766
+     - 2.152
+     - 1.734
+     - 3.918
+     - 1.525
    * - ``CLOCK_ENERGY_PJ``
-     - 3.805
-     - 2.977
-     - 5.063
-     - 2.941
-     - 3.168
+     - 3.795
+     - 2.922
+     - 4.987
+     - 2.958
+     - 3.172
    * - ``READ_ENERGY_PJ``
-     - 3.273
-     - 2.567
-     - 4.573
-     - 2.607
-     - 2.798
+     - 3.313
+     - 2.666
+     - 4.544
+     - 2.636
+     - 2.772
    * - ``WRITE_ENERGY_PJ``
-     - 1.949
-     - 1.542
-     - 2.616
-     - 1.454
-     - 1.667
+     - 1.955
+     - 1.598
+     - 2.598
+     - 1.418
+     - 1.619
    * - ``ARRAY_LEAKAGE_NA``
      - 2.227
      - 1.507
@@ -535,7 +543,7 @@ The parameters at each corner, from the same CI run:
      - 0.08788
 
 The read access is the worse of a read of 1 after 0 at word 0 and a read of 0 after
-1 at word 15. The model reads 0.3 to 3% fast of the transistors at every corner. Its
+1 at word 15. The model reads 1.5 to 4% fast of the transistors at every corner. Its
 block deck drives VDDP from the bench supply rather than through the headers and
 holds only part of the array, and we have not separated the two effects.
 The clock energy is drawn in every awake cycle, the read and write energies on top of
@@ -554,11 +562,11 @@ Modes
 - Reset. RST_N low forces the powered-down state at once. We simulated RST_N
   falling 0.3 ns after the edge that samples a read and a write of the same word
   (``benches/reset_in_flight.sp``, at tt in ``make datasheet_waves`` on commit
-  c949e9e). GUARD falls with RST_N, so the write never reaches its row and the word
+  77d9226). GUARD falls with RST_N, so the write never reaches its row and the word
   keeps its old data, RD read 0 before the next edge, and the read after the
   wake-up that follows returned the old word. No other cell changed state.
 - Power-up. VDD and VDDAO may rise in either order, with RST_N held low until both
-  are in range. In ``make powerup`` at slow and fast on commit 5853ec1 no wordline
+  are in range. In ``make powerup`` at slow and fast on commit 9e00f3d no wordline
   passed 0.184 V before the first access, READY stayed below 0.18 V in reset, and no
   cell changed state after RST_N rose (``doc/powerup.rst``).
 

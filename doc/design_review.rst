@@ -163,9 +163,10 @@ views and model and are not in this table yet. A covering run that is not built 
        cells of the smoke bench at tt ended in a state that no write had set,
        and no bench looked at those cells.
      - serious
-     - Trapezoidal integration with a 100 ps largest step, chosen by a study
-       against a 20 ps step. Every whole-circuit bench checks all 256 cells' final
-       states against the contents its sequence implies.
+     - Trapezoidal integration with a 300 ps largest step and device bypass,
+       chosen by a study against a 20 ps step, with a truncation factor of 3
+       where the figure is a delay or a level. Every whole-circuit bench checks
+       all 256 cells' final states against the contents its sequence implies.
      - the cell-state check in every whole-circuit bench, the study in
        ``doc/step_study.rst``
    * - R15

@@ -576,3 +576,30 @@ starts 0.5 ns before the CLK rise that precedes RD0's first rise, which is the r
 word 0 since RD0 reads 0 from the release, so it follows the bench's timing. The plot
 drawn from the waveforms of commit c949e9e shows RWL0 rising, RBL0 falling and RD0
 rising.
+
+Step setting on the extracted array
+-----------------------------------
+
+The CI runs of commits 97589d6 and c6b41e3 ran every whole-circuit bench with
+trapezoidal integration and a 100 ps largest step. The step study of commit f71965a,
+the first on the extracted array, put that setting's read access 1.5% to 4.3% slow of
+the 20 ps reference, past the 2% that we hold the step to at four corners. The error
+came from the truncation error that ngspice allows on the bitline and output edges,
+not from the step cap. A 300 ps cap with ngspice's own truncation factor of 7 read
+2.2% to 4.3% slow, and the same cap with a factor of 3 read 0.2% fast to 1.0% slow.
+The figure at 100 ps also moved by 2.5% at tt when the bench lost its trailing idle
+cycle, while the 20 ps reference moved by under 0.01%. Benches whose figure is a delay
+or a level now run with the factor of 3, and the others with ngspice's own, both with
+the 300 ps cap and device bypass (``doc/step_study.rst``).
+
+Worst power pattern's last cycle
+--------------------------------
+
+Cutting the trailing idle cycle from the power bench left the worst pattern's last
+counted cycle with no inputs launched for a next cycle, where every cycle before it
+launches a full flip of every pin. At 100 ps the worst pattern fell from 0.792 mW in the
+CI run of c6b41e3 to 0.784 mW in the step study of f71965a. The idle cycle had
+undercounted it too, since it launched idle inputs. The pattern now runs one cycle past
+its window, whose inputs are launched inside the window as in every earlier cycle, and
+the run stops at the window's end. A ``signoff sim`` of the power bench of commit
+1cf5a81 at tt then gave 0.796 mW for the worst pattern.

@@ -38,9 +38,11 @@ Results
 -------
 
 The figures come from ``make powerup`` (``signoff sim signoff/abalone_file.toml`` of both
-benches at slow and fast, four runs at a time) on commit 5853ec1, with the extracted
-array and read decoder and the rest of the macro as schematic, and with trapezoidal
-integration and a 100 ps largest step.
+benches at slow and fast, four runs at a time) on commit 9e00f3d, with the extracted
+array and read decoder and the rest of the macro as schematic, and with the tight
+transient setting of ``doc/step_study.rst``. The same runs on commit 5853ec1, with a
+100 ps largest step and ngspice's own truncation factor, gave the same figures within
+3 mV.
 
 .. list-table::
    :header-rows: 1
@@ -56,34 +58,34 @@ integration and a 100 ps largest step.
    * - VDD
      - slow
      - 0
-     - 0.138
-     - 0.075
+     - 0.137
+     - 0.073
      - 0.120
      - 0.857
-     - 1.608
+     - 1.607
    * - VDD
      - fast
      - 0
-     - 0.132
-     - 0.057
-     - 0.176
+     - 0.129
+     - 0.055
+     - 0.175
      - 0.656
-     - 1.962
+     - 1.961
    * - VDDAO
      - slow
      - 0
      - 0.184
      - 0.103
-     - 0.022
+     - 0.021
      - 0.119
-     - 1.608
+     - 1.606
    * - VDDAO
      - fast
      - 0
      - 0.150
      - 0.089
-     - 0.020
-     - 0.133
+     - 0.017
+     - 0.132
      - 1.961
 
 No cell changed state after RST_N in any run, every cell was resolved before it, every

@@ -51,34 +51,37 @@ the kit's cell SPICE. The model's row compares the real-number model with a tran
 read of the whole circuit at the same corner, the logic rows run the model and the
 sequencer RTL in Icarus, and the flow rows come from the routed sequencer.
 
-The **CI run** made them: `.ci/run` on a clean clone of commit 97589d6 with an empty
+The **CI run** made them: `.ci/run` on a clean clone of commit 77d9226 with an empty
 HOME, on 8 cores. Its `signoff run` of `signoff/abalone_file.toml`,
-`signoff/array.toml` and `signoff/read_decoder.toml` each ended in `SIGNOFF PASS`. Every whole-circuit bench runs with trapezoidal integration and a 100 ps
-largest step, and checks all 256 cells' final states against the contents that its
-sequence implies. All of them ended with no cell in a wrong state.
+`signoff/array.toml` and `signoff/read_decoder.toml` each ended in `SIGNOFF PASS`.
+Every whole-circuit bench runs with trapezoidal integration, a 300 ps largest step and
+device bypass, with a truncation factor of 3 where its figure is a delay or a level
+(`doc/step_study.rst`), and checks all 256 cells' final states against the contents
+that its sequence implies. All of them ended with no cell in a wrong state.
 
 ### Rows of the specification
 
 | row | corners | worst figure | limit | netlist | status |
 |---|---|---|---|---|---|
 | function_typical | tt | 0 wrong bits | 0 | extracted array and decoder | met |
-| read_access | tt, slow, fast, sf, fs | 2.407 ns at slow | at most 4.0 ns | extracted array and decoder | met |
+| read_access | tt, slow, fast, sf, fs | 2.366 ns at slow | at most 4.0 ns | extracted array and decoder | met |
 | march | tt, slow, fast, sf, fs | 0 wrong bits | 0 | extracted array and decoder | met |
-| wake_up | tt, slow, fast, sf, fs | 22.01 ns at slow | at most 30 ns | extracted array and decoder | met |
+| wake_up | tt, slow, fast, sf, fs | 21.98 ns at slow | at most 30 ns | extracted array and decoder | met |
 | powerdown_current | fast | 0.055 uA | at most 1.5 uA | extracted array and decoder | met |
 | write_margin | slow, 100 samples | 388.6 mV | at least 150 mV | schematic cell | met |
 | hold_margin | fast at 1.62 V, 100 samples | 567.9 mV | at least 350 mV | schematic cell | met |
-| active_power | tt | 0.794 mW | at most 0.8 mW | extracted array and decoder | met |
-| read_access_stretch | tt | 1.570 ns | at most 2.5 ns | extracted array and decoder | met |
+| active_power | tt | 0.796 mW | at most 0.8 mW | extracted array and decoder | met |
+| read_access_stretch | tt | 1.553 ns | at most 2.5 ns | extracted array and decoder | met |
 | march_150 | tt | 0 wrong bits | 0 | extracted array and decoder | met |
 | read_bitline_delay | tt, slow, fast | 0.423 ns at slow | at most 0.5 ns | extracted array | met |
 | read_wordline_delay | tt, slow, fast | 0.772 ns at slow | at most 0.8 ns | extracted decoder | met |
 | sequencer_sequence | tt, slow, fast | 0 wrong levels | 0 | kit cells | met |
 | cell_leakage | fast | 0.104 nA | at most 3.1 nA | schematic cell | met |
+| header_droop | fast | 4.52% | at most 5% | extracted array and decoder | met |
 | replica_margin | tt, 30 samples | 189.6 ps | at least 10 ps | extracted decoder | met |
 | unselected_read_wordline | tt, 30 samples | 1.66 mV | at most 200 mV | extracted decoder | met |
 | replica_mismatch | slow, 30 samples | 288.9 ps | at least 200 ps | extracted decoder, schematic columns | met |
-| model_agreement | tt, slow, fast, sf, fs | 3.73% at sf | at most 15% | model against extracted array and decoder | met |
+| model_agreement | tt, slow, fast, sf, fs | 3.92% at sf | at most 15% | model against extracted array and decoder | met |
 | logic_bench | none | 0 failures | 0 | model and sequencer RTL | met |
 | logic_reset | none | 0 unknowns | 0 | model and sequencer RTL | met |
 | flow_violations | none | 0 | 0 | routed sequencer | met |
@@ -91,34 +94,38 @@ read_bitline_delay belongs to `signoff/array.toml` and read_wordline_delay to
 match in netgen, for each block alone and, in the decoder's configuration, for the two
 abutted (`doc/layout.rst`). replica_mismatch is the project's own row, and puts
 mismatch between the replica column and two data columns at the ends of the wordline.
+header_droop is too, and holds the strong header bank to the drop under 5% of VDD that
+it is sized for, from the read access bench's four timed reads at the corner where the
+drop is largest.
 The planted faults are all caught.
 
 | fault | slip | caught by |
 |---|---|---|
 | bitcell_short_pullup | one bitcell pull-up at minimum length | cell_leakage, 3.73 nA |
-| header_bank_narrow | strong header bank 16 um wide for 160 um | model_agreement, 13.6 to 23.5% |
+| header_bank_narrow | strong header bank 16 um wide for 160 um | header_droop, 18.2% |
 | sequencer_clamp_early | clamps and GUARD released at the edge that turns the strong headers on | logic_bench, 16 failures |
 | row_stack_narrow | drawn row NAND stack 1.16 um for 1.26 um | LVS of rdecoder |
 | read_stack_narrow | drawn read stack 0.38 um for 0.42 um in every cell | LVS of array |
 
 Active power is the worst of three patterns with both ports busy in every cycle. In the
-same run random reads and writes drew 0.711 mW, reads of all-ones words with writes
-flipping every bit 0.794 mW, and the worst pattern, with every address, data and RD bit
-of both ports flipping in every cycle, 0.792 mW. The drawn read decoder and array had
+same run random reads and writes drew 0.713 mW, reads of all-ones words with writes
+flipping every bit 0.796 mW, and the worst pattern, with every address, data and RD bit
+of both ports flipping in every cycle, 0.796 mW. The drawn read decoder and array had
 put the worst pattern at 0.909 mW. The decoder's strips stacked beside its rows, the
 write decoder's wires taken from that extraction, and smaller decoder, phase clock,
-write driver and RD stages brought it under 0.8 mW, about 10% over the 0.72 mW that
-we aim at (`doc/failures.rst`).
+write driver and RD stages brought it under 0.8 mW, about 11% over the 0.72 mW that
+we aim at (`doc/failures.rst`). The 20 ps reference of the step study put the same
+bench at 0.797 mW.
 
 ### Figures at each corner
 
-| corner | read access (ns) | wake-up (ns) | read bitline delay (ns) | read wordline delay (ns) | model error (%) |
-|---|---|---|---|---|---|
-| tt | 1.570 | 21.19 | 0.249 | 0.532 | 1.95 |
-| slow | 2.407 | 22.01 | 0.423 | 0.772 | 0.81 |
-| fast | 1.192 | 20.82 | 0.174 | 0.419 | 0.46 |
-| sf | 1.982 | 21.62 | not run | not run | 3.73 |
-| fs | 2.040 | 21.60 | not run | not run | 0.87 |
+| corner | read access (ns) | wake-up (ns) | read bitline delay (ns) | read wordline delay (ns) | model error (%) | header droop (%) |
+|---|---|---|---|---|---|---|
+| tt | 1.553 | 21.17 | 0.249 | 0.532 | 1.77 | 3.83 |
+| slow | 2.366 | 21.98 | 0.423 | 0.772 | 2.15 | 3.36 |
+| fast | 1.176 | 20.80 | 0.174 | 0.419 | 1.73 | 4.52 |
+| sf | 1.949 | 21.61 | not run | not run | 3.92 | 4.08 |
+| fs | 1.998 | 21.57 | not run | not run | 1.53 | 3.77 |
 
 All from the CI run. In the powerdown run at fast, with every address and data pin
 held high, VDD drew 0.009 uA and VDDAO 0.040 uA. The cell margin runs gave write margins
@@ -130,8 +137,9 @@ from 388.6 to 625.0 mV at slow and hold margins from 567.9 to 634.9 mV at fast a
 These run outside CI, and their notes name their runs.
 
 - `make step_study` compares transient settings against a 20 ps largest step
-  (`doc/step_study.rst`). On commit 302c489, trapezoidal integration with 100 ps
-  read 0.93 to 1.97% slow at the five corners and kept every cell.
+  (`doc/step_study.rst`). On commit f71965a the tight setting read 0.16% fast to 0.96%
+  slow at the five corners, the 100 ps setting that the benches had used up to 4.28%
+  slow, and every run kept every cell.
 - `make crossings` runs each block's shortest bench at eight crossings of the supply,
   temperature and parasitic ranges, two of them with VDD and VDDAO at opposite ends,
   and the march at those two (`doc/corners.rst`). On commit d226322 57 of 58 runs met
@@ -140,7 +148,7 @@ These run outside CI, and their notes name their runs.
   crossings' cell_margin runs met their rows. Read access was at most 2.281 ns and the
   march lost no bit where the supplies part.
 - `make powerup` ramps the rails in either order at slow and fast
-  (`doc/powerup.rst`). On commit 5853ec1 all four runs ended with no failure. The
+  (`doc/powerup.rst`). On commit 9e00f3d all four runs ended with no failure. The
   highest wordline reached 0.184 V, read wordline with VDDAO first at slow, no cell
   changed state after RST_N, and READY rose with VDDP above 95% of VDD.
 - `make array_plot` draws `doc/array_layout.png` and `doc/bitcell_layout.png` from
@@ -148,8 +156,8 @@ These run outside CI, and their notes name their runs.
   on commit 97589d6 (`doc/layout.rst`).
 - `make datasheet_waves` runs the model's reference read and the wake-up bench at tt
   with their waveforms written out, and the reset-in-flight bench. On commit
-  c949e9e all three ended with no failure, and `make datasheet_plots` drew the
-  datasheet's curves from them and from the `values.csv` of the CI run of 97589d6.
+  77d9226 all three ended with no failure, and `make datasheet_plots` drew the
+  datasheet's curves from them and from the `values.csv` of the CI run of 77d9226.
 
 ### Sequencer flow
 
@@ -192,52 +200,51 @@ slow (`doc/failures.rst`).
 
 ### Run time
 
-The CI run of commit 97589d6 took 42.4 minutes on 8 cores and 203 core-minutes
-(11,971 s user and 207 s system time of `/usr/bin/time`), with nothing else running
-but a sampler of the available memory. One whole-circuit run peaked at 2,953 MiB
-(3.02 GB), and the machine came down to 3.2 GB available at the fullest. Both figures
-are over the 30-minute aim and over the landed tree's, whose CI run of commit 1ac6d4e
-took 39.9 minutes and 190 core-minutes on the same machine, and `signoff/pending`
-lists that.
+The CI run of commit 77d9226 took 28.2 minutes on 8 cores and 155 core-minutes
+(9,144 s user and 180 s system time of `/usr/bin/time`), with nothing else running but
+a sampler of the available memory. One whole-circuit run peaked at 2,946 MiB, and the
+machine came down to 2.9 GiB available at the fullest. The CI run of commit 1ed1b72,
+whose circuits and benches are those of 77d9226 and whose header_droop row was held at
+slow, took 29.1 minutes and 160 core-minutes. The landed tree's CI run, of commit
+c6b41e3 on the same machine, took 45.8 minutes and 211 core-minutes, and that of
+1ac6d4e before it 39.9 minutes and 190.
 
-`.ci/run` keeps 2,100 MiB beside the 2 GiB reserve for the extracted array's own runs,
-so it picked six whole-circuit runs at once from the 23.5 GB available. The array's
-and the read decoder's configurations ran beside them on one core each. The
-whole-circuit configuration's rows took 36.6 minutes and its three planted faults
-5.7 minutes after them, where the model bench under header_bank_narrow ran its five
-corners two at a time. `signoff run` starts the benches in the order of the
-specification's rows, so power started 20.7 minutes in and the stretch row's march150
-23.1 minutes in, and march150 set the end of the rows. The power bench simulates 415 ns
-where it simulated 535 ns, but every whole-circuit run took 5 to 20% longer than in the
-run of 1ac6d4e, for a simulated time that did not change. The circuits are not the
-cause. `signoff sim` of the smoke bench at tt on both trees, side by side on the
-otherwise idle machine after the CI run, took 153 s on the tree of 97589d6 and 164 s on
-that of c0aa9a5, whose benches are those of 1ac6d4e, so the machine ran the whole CI run
-of 97589d6 slower.
+Four changes brought the time down.
 
-The CI run of commit c6b41e3, whose circuits, benches and configurations are those of
-97589d6, gave the same verdicts and the same `values.csv` to the last printed digit. It
-took 45.8 minutes and 211 core-minutes (12,457 s user and 204 s system), with one run at
-3.02 GB and the machine at 3.2 GB available at the fullest, the rows at 38.5 minutes and
-the faults at 7.1.
+- The benches run at the step study's settings, a 300 ps largest step with device
+  bypass, and a truncation factor of 3 only where the figure is a delay or a level
+  (`doc/step_study.rst`). In the study the march at tt took 637 s where it took
+  1,055 s at 100 ps.
+- Each whole-circuit bench lost its second reset cycle, since the sequencer's reset is
+  asynchronous, and its trailing idle cycle. The wake-up bench lost two of its four
+  sleep cycles, since the bleeder has VDDP at 0 V within the first, and the march one
+  cycle by reading in the cycle of its last write.
+- The narrow header bank is caught by the header_droop row from one read access run at
+  fast, where model_agreement needed the model bench at five corners two at a time. The
+  faults took 142 s where they took 425 s.
+- `.ci/run` gives the whole-circuit configuration seven runs at once, from the
+  23,565 MiB available at 3,000 MiB a run with 2 GiB kept back. The drawn blocks'
+  configurations, about 3,100 MiB between them, start once the 150 MHz march has
+  started and 5,148 MiB are free. They started 14.3 minutes in and ended 7.3 minutes
+  later, in the march's last minutes.
 
-| bench | simulated time (ns) | wall time of one run in the CI run of 97589d6 (s) | corners in CI |
+`signoff run` starts the benches in the order of the specification's rows, so the
+150 MHz march still starts 14.3 minutes in, and runs alone in its configuration for
+its last 5.8 minutes.
+The rows took 25.6 minutes and the faults 2.4 minutes after them.
+
+| bench | simulated time (ns) | wall time of one run in the CI run of 77d9226 (s) | corners in CI |
 |---|---|---|---|
-| march | 745 | 922 to 1,033 | tt, slow, fast, sf, fs |
-| march150 | 498 | 806 | tt |
-| power | 415 | 569 | tt |
-| wakeup | 205 | 235 to 272 | tt, slow, fast, sf, fs |
-| read_access | 145 | 175 to 207 | tt, slow, fast, sf, fs |
-| powerdown | 305 | 244 | fast |
-| smoke | 125 | 164 | tt |
-| model | 75, and the block deck | 137 to 160 | tt, slow, fast, sf, fs |
-| replica_mismatch | 20, block deck | 10 to 17 for each of 30 samples | slow |
-| bitline_block | 4, extracted array alone | 124 to 218 | tt, slow, fast |
-| flow | the stock flow | 79 | none |
-
-Every whole-circuit bench now releases RST_N one cycle earlier than before, since the
-release is a wake-up and the first access needs only the second edge after it. That
-took 20 ns off each of them.
+| march | 715 | 628 to 762 | tt, slow, fast, sf, fs |
+| march150 | 478 | 683 | tt |
+| power | 395 | 448 | tt |
+| wakeup | 165 | 181 to 203 | tt, slow, fast, sf, fs |
+| read_access | 125 | 147 to 160 | tt, slow, fast, sf, fs |
+| powerdown | 305 | 123 | fast |
+| smoke | 105 | 107 | tt |
+| model | 55, and the block deck | 93 to 116 | tt, slow, fast, sf, fs |
+| replica_mismatch | 20, block deck | 106 for the 30 samples side by side | slow |
+| flow | the stock flow | 86 | none |
 
 ## Ports
 
@@ -281,9 +288,9 @@ machine.
 
 `make smoke` prints the row `function_typical` with the count of wrong bits.
 `.ci/run` is what CI runs. It builds from source, draws the layouts, runs `make test`,
-then `signoff run` whole on `signoff/abalone_file.toml` and, beside it on one core
-each, on `signoff/array.toml` and `signoff/read_decoder.toml`, and prints
-`signoff/pending`.
+then `signoff run` whole on `signoff/abalone_file.toml` and, once its 150 MHz march has
+started and memory is free, on one core each on `signoff/array.toml` and
+`signoff/read_decoder.toml`, and prints `signoff/pending`, which is empty.
 
 ## Layout of the repository
 
