@@ -376,9 +376,9 @@ Findings
   reference, and wake-up within 0.08% at every corner. The 0.16% at sf is 3 ps, and
   the reference is no closer than that there. A ``signoff sim`` of read access at sf
   on commit 9e00f3d with a 10 ps largest step read 1.9488 ns, 3.2 ps under the 20 ps
-  reference and 0.1 ps under the tight setting, which so lies on the slow side of the
-  finer reference. The same run with a truncation factor of 2 read 1.9599 ns and with
-  1 read 1.9527 ns, 0.40% and 0.04% over the 20 ps reference.
+  reference and 0.1 ps under the tight setting, so the tight setting lies on the slow
+  side of the finer reference. The same run with a truncation factor of 2 read
+  1.9599 ns and with 1 read 1.9527 ns, 0.40% and 0.04% over the 20 ps reference.
 - The default setting keeps power within 0.12% of the reference and keeps every cell
   and every read of the march and smoke runs. The CI run holds the march at this
   setting with its cell check at all five corners.
