@@ -99,42 +99,42 @@ the read decoder simulates its extracted netlist.
      - Longest run (s)
    * - march
      - ``signoff sim corners/crossings.toml march --corner CROSSING -j 1 --out build/crossings/march/CROSSING --samples 0``
-     - d226322
-     - schematic of aon_buffer, header, phase_gen, qualify_gate, input_flop and 16 more
-     - 947
+     - bb9a8e2
+     - schematic of clamp_buffer, aon_buffer, header, phase_gen, qualify_gate and 17 more
+     - 714
    * - read_access
      - ``signoff sim corners/crossings.toml read_access --corner CROSSING -j 1 --out build/crossings/read_access/CROSSING --samples 0``
-     - d226322
-     - schematic of aon_buffer, header, phase_gen, qualify_gate, input_flop and 16 more
-     - 188
+     - bb9a8e2
+     - schematic of clamp_buffer, aon_buffer, header, phase_gen, qualify_gate and 17 more
+     - 163
    * - smoke
      - ``signoff sim corners/crossings.toml smoke --corner CROSSING -j 1 --out build/crossings/smoke/CROSSING --samples 0``
-     - d226322
-     - schematic of aon_buffer, header, phase_gen, qualify_gate, input_flop and 16 more
-     - 177
+     - bb9a8e2
+     - schematic of clamp_buffer, aon_buffer, header, phase_gen, qualify_gate and 17 more
+     - 122
    * - decoder_mismatch
      - ``signoff sim corners/crossings.toml decoder_mismatch --corner CROSSING -j 1 --out build/crossings/decoder_mismatch/CROSSING --samples 5``
-     - d226322
+     - bb9a8e2
      - configured netlists
-     - 79
+     - 82
    * - cell_margin
      - ``signoff sim corners/crossings.toml cell_margin --corner CROSSING -j 1 --out build/crossings/cell_margin/CROSSING --at vdd=VDD --at vddao=VDDAO --samples 5``
-     - d226322, 04168c0
+     - bb9a8e2
      - schematic of bitcell
-     - 6
+     - 5
    * - decoder_block
      - ``signoff sim corners/crossings.toml decoder_block --corner CROSSING -j 1 --out build/crossings/decoder_block/CROSSING --samples 0``
-     - d226322
+     - bb9a8e2
      - configured netlists
-     - 100
+     - 86
    * - sequencer_block
      - ``signoff sim corners/crossings.toml sequencer_block --corner CROSSING -j 1 --out build/crossings/sequencer_block/CROSSING --samples 0``
-     - d226322
+     - bb9a8e2
      - schematic of sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nor2_1, sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__dfrtn_1 and 3 more
-     - 46
+     - 42
    * - cell_leakage
      - ``signoff sim corners/crossings.toml cell_leakage --corner CROSSING -j 1 --out build/crossings/cell_leakage/CROSSING --samples 0``
-     - d226322
+     - bb9a8e2
      - schematic of bitcell
      - 1
 
@@ -213,14 +213,23 @@ read_access
      - 0
      - 0
    * - access_ns
-     - 1.511
-     - 2.3
-     - 1.602
-     - 1.103
-     - 2.324
-     - 1.175
-     - 2.281
-     - 1.577
+     - 1.544
+     - 2.34
+     - 1.581
+     - 1.112
+     - 2.366
+     - 1.176
+     - 2.302
+     - 1.603
+   * - droop_pct
+     - 3.505
+     - 3.335
+     - 4.2
+     - 4.371
+     - 3.364
+     - 4.517
+     - 3.39
+     - 3.59
 
 smoke
 ~~~~~
@@ -272,23 +281,23 @@ decoder_mismatch
      - ``ss_supply_low_always_on_high``
      - ``ss_supply_high_always_on_low``
    * - margin_ps
-     - 175.8 to 182.8
-     - 260.7 to 272.6
-     - 192.9 to 200.9
-     - 136.4 to 141.2
-     - 265.3 to 279.4
-     - 145.5 to 150.2
-     - 265.3 to 279.4
-     - 175.8 to 182.8
+     - 186.2 to 191.2
+     - 276.7 to 286.2
+     - 202.7 to 209.9
+     - 143.7 to 147.7
+     - 280.6 to 289.6
+     - 153.1 to 157.4
+     - 280.6 to 289.6
+     - 186.2 to 191.2
    * - unselected_wl_mv
-     - 1.836 to 1.864
-     - 1.573 to 1.601
-     - 1.867 to 1.93
-     - 2.002 to 2.089
-     - 1.431 to 1.455
-     - 2.482 to 2.51
-     - 1.431 to 1.455
-     - 1.836 to 1.864
+     - 1.659 to 1.703
+     - 1.413 to 1.457
+     - 1.686 to 1.743
+     - 1.792 to 1.858
+     - 1.312 to 1.364
+     - 2.197 to 2.228
+     - 1.312 to 1.364
+     - 1.659 to 1.703
    * - measure_failures
      - 0
      - 0
@@ -421,122 +430,122 @@ decoder_block
      - ``ss_supply_low_always_on_high``
      - ``ss_supply_high_always_on_low``
    * - idle_wlen
-     - 0.02345
-     - 0.02337
-     - 0.02377
-     - 0.02391
-     - 0.0156
-     - 0.02975
-     - 0.0156
-     - 0.02345
+     - 0.01328
+     - 0.01385
+     - 0.01485
+     - 0.01372
+     - 0.008908
+     - 0.01877
+     - 0.008908
+     - 0.01328
    * - charge
-     - -4.419e-12
-     - -3.67e-12
-     - -3.723e-12
-     - -4.38e-12
-     - -3.542e-12
-     - -4.773e-12
-     - -3.542e-12
-     - -4.419e-12
+     - -3.633e-12
+     - -3.008e-12
+     - -3.07e-12
+     - -3.616e-12
+     - -2.909e-12
+     - -3.932e-12
+     - -2.909e-12
+     - -3.633e-12
    * - decode_ns
-     - 0.6469
-     - 0.9704
-     - 0.7159
-     - 0.5008
-     - 0.9646
-     - 0.5406
-     - 0.9646
-     - 0.6469
+     - 0.6578
+     - 0.9923
+     - 0.7228
+     - 0.5051
+     - 0.9787
+     - 0.5455
+     - 0.9787
+     - 0.6578
    * - wlen_ns
-     - 0.489
-     - 0.7252
-     - 0.5403
-     - 0.3805
-     - 0.7236
-     - 0.4103
-     - 0.7236
-     - 0.489
+     - 0.4973
+     - 0.744
+     - 0.5447
+     - 0.3829
+     - 0.7338
+     - 0.4134
+     - 0.7338
+     - 0.4973
    * - ph_to_wl_ns
-     - 0.487
-     - 0.7458
-     - 0.5423
-     - 0.373
-     - 0.74
-     - 0.403
-     - 0.74
-     - 0.487
+     - 0.5105
+     - 0.7833
+     - 0.5622
+     - 0.388
+     - 0.7721
+     - 0.4188
+     - 0.7721
+     - 0.5105
    * - predecode_ns
-     - 0.1437
-     - 0.2229
-     - 0.163
-     - 0.1099
-     - 0.2167
-     - 0.1204
-     - 0.2167
-     - 0.1437
+     - 0.1573
+     - 0.2459
+     - 0.1737
+     - 0.1179
+     - 0.2339
+     - 0.1294
+     - 0.2339
+     - 0.1573
    * - replica_ns
-     - 0.1878
-     - 0.279
-     - 0.206
-     - 0.1453
-     - 0.2847
-     - 0.1549
-     - 0.2847
-     - 0.1878
+     - 0.1939
+     - 0.2892
+     - 0.2112
+     - 0.1491
+     - 0.2942
+     - 0.1585
+     - 0.2942
+     - 0.1939
    * - row_ns
-     - 0.158
+     - 0.1607
+     - 0.2486
+     - 0.1784
+     - 0.1224
      - 0.2452
-     - 0.1757
-     - 0.1202
-     - 0.241
-     - 0.1303
-     - 0.241
-     - 0.158
+     - 0.1323
+     - 0.2452
+     - 0.1607
    * - wlen_margin_ns
-     - 0.1812
-     - 0.2696
-     - 0.1987
-     - 0.1399
-     - 0.276
-     - 0.1489
-     - 0.276
-     - 0.1812
+     - 0.1907
+     - 0.2846
+     - 0.2077
+     - 0.1465
+     - 0.29
+     - 0.1556
+     - 0.29
+     - 0.1907
    * - glitch_v
-     - 0.001793
-     - 0.00157
-     - 0.001863
-     - 0.001956
-     - 0.001413
-     - 0.002416
-     - 0.001413
-     - 0.001793
+     - 0.001649
+     - 0.001439
+     - 0.00169
+     - 0.00176
+     - 0.001323
+     - 0.002156
+     - 0.001323
+     - 0.001649
    * - glitch_fraction
-     - 0.0008808
-     - 0.0009402
-     - 0.001119
-     - 0.000964
-     - 0.0008448
-     - 0.001193
-     - 0.0008448
-     - 0.0008808
+     - 0.0008034
+     - 0.0008531
+     - 0.001007
+     - 0.0008608
+     - 0.0007817
+     - 0.001057
+     - 0.0007817
+     - 0.0008034
    * - idle_wlen_v
-     - 0.02345
-     - 0.02337
-     - 0.02377
-     - 0.02391
-     - 0.0156
-     - 0.02975
-     - 0.0156
-     - 0.02345
+     - 0.01328
+     - 0.01385
+     - 0.01485
+     - 0.01372
+     - 0.008908
+     - 0.01877
+     - 0.008908
+     - 0.01328
    * - read_energy_pj
-     - 2.916
-     - 1.982
-     - 2.011
-     - 2.891
-     - 1.913
-     - 3.15
-     - 1.913
-     - 2.916
+     - 2.397
+     - 1.624
+     - 1.658
+     - 2.386
+     - 1.571
+     - 2.595
+     - 1.571
+     - 2.397
    * - measure_failures
      - 0
      - 0
@@ -691,24 +700,34 @@ limit that CI applies at its own corners. A stretch row gates nothing.
      - 0 met
    * - read_access
      - at most 4 ns
-     - 1.511 met
-     - 2.3 met
-     - 1.602 met
-     - 1.103 met
-     - 2.324 met
-     - 1.175 met
-     - 2.281 met
-     - 1.577 met
+     - 1.544 met
+     - 2.34 met
+     - 1.581 met
+     - 1.112 met
+     - 2.366 met
+     - 1.176 met
+     - 2.302 met
+     - 1.603 met
    * - read_access_stretch
      - at most 2.5 ns (stretch)
-     - 1.511 met
-     - 2.3 met
-     - 1.602 met
-     - 1.103 met
-     - 2.324 met
-     - 1.175 met
-     - 2.281 met
-     - 1.577 met
+     - 1.544 met
+     - 2.34 met
+     - 1.581 met
+     - 1.112 met
+     - 2.366 met
+     - 1.176 met
+     - 2.302 met
+     - 1.603 met
+   * - header_droop
+     - at most 5 %
+     - 3.505 met
+     - 3.335 met
+     - 4.2 met
+     - 4.371 met
+     - 3.364 met
+     - 4.517 met
+     - 3.39 met
+     - 3.59 met
    * - function_typical
      - at most 0 bits
      - 0 met
@@ -721,24 +740,24 @@ limit that CI applies at its own corners. A stretch row gates nothing.
      - 0 met
    * - replica_margin
      - at least 10 ps
-     - 175.8 met
-     - 260.7 met
-     - 192.9 met
-     - 136.4 met
-     - 265.3 met
-     - 145.5 met
-     - 265.3 met
-     - 175.8 met
+     - 186.2 met
+     - 276.7 met
+     - 202.7 met
+     - 143.7 met
+     - 280.6 met
+     - 153.1 met
+     - 280.6 met
+     - 186.2 met
    * - unselected_read_wordline
      - at most 200 mV
-     - 1.864 met
-     - 1.601 met
-     - 1.93 met
-     - 2.089 met
-     - 1.455 met
-     - 2.51 met
-     - 1.455 met
-     - 1.864 met
+     - 1.703 met
+     - 1.457 met
+     - 1.743 met
+     - 1.858 met
+     - 1.364 met
+     - 2.228 met
+     - 1.364 met
+     - 1.703 met
    * - write_margin
      - at least 150 mV
      - 596.6 met

@@ -142,11 +142,9 @@ These run outside CI, and their notes name their runs.
   slow, and every run kept every cell.
 - `make crossings` runs each block's shortest bench at eight crossings of the supply,
   temperature and parasitic ranges, two of them with VDD and VDDAO at opposite ends,
-  and the march at those two (`doc/corners.rst`). On commit d226322 57 of 58 runs met
-  their rows. cell_margin stopped at the crossing with VDDAO below VDD, since it
-  checked the cell against VDD. Its bench was mended in 04168c0, where both split
-  crossings' cell_margin runs met their rows. Read access was at most 2.281 ns and the
-  march lost no bit where the supplies part.
+  and the march at those two (`doc/corners.rst`). On commit bb9a8e2 all 58 runs met
+  their rows. Read access was at most 2.366 ns, the header droop at most 4.52%, and
+  the march lost no bit where the supplies part.
 - `make powerup` ramps the rails in either order at slow and fast
   (`doc/powerup.rst`). On commit 9e00f3d all four runs ended with no failure. The
   highest wordline reached 0.184 V, read wordline with VDDAO first at slow, no cell
