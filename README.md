@@ -205,7 +205,10 @@ machine came down to 2.9 GiB available at the fullest. The CI run of commit 1ed1
 whose circuits and benches are those of 77d9226 and whose header_droop row was held at
 slow, took 29.1 minutes and 160 core-minutes. The landed tree's CI run, of commit
 c6b41e3 on the same machine, took 45.8 minutes and 211 core-minutes, and that of
-1ac6d4e before it 39.9 minutes and 190.
+1ac6d4e before it 39.9 minutes and 190. A later CI run of commit 3477601, whose circuits,
+benches and configuration differ from 77d9226 only in comments, took 25.5 minutes and
+136 core-minutes (7,997 s user and 168 s system), with the same peak of 2,946 MiB, and
+gave the same `values.csv` to the last printed digit.
 
 Four changes brought the time down.
 
