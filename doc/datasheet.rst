@@ -43,7 +43,8 @@ Pins
    * - CLK
      - in
      - VDDP, VDDAO
-     - clock, every input is sampled at its rising edge
+     - clock, every data, address and enable input is sampled at its rising edge and
+       must stay stable until 1.0 ns after it
    * - WE, WA[3:0], WD[15:0]
      - in
      - VDDP
@@ -98,6 +99,13 @@ is qualified by READY at the edge that samples it.
   next read, and it changes only in the bits that differ.
 - A write at edge n lands in the low phase after edge n, and a read at edge n+1
   returns it.
+
+Every data, address and enable input must be held until 1.0 ns after the CLK rise,
+the time at which every bench launches them. Hold below 1.0 ns is not
+characterised. WD driven from a flop on the same CLK changes at that flop's
+clock-to-output, before the write-data flops have captured it, since they take
+their clock two gates after that of the enable and address flops. The write then
+stores the next cycle's data.
 
 Power-down and wake-up follow the sequencer. PD sampled high at edge n drops READY
 at once, closes the clamps and GUARD at n+1 and turns the headers off at n+2, so a
@@ -410,8 +418,10 @@ Model
 ``model/abalone_file.sv`` is a real-number SystemVerilog model of the macro, with
 the supplies as real inputs and the supply currents (``I_VDD_UA``, ``I_VDDAO_UA``)
 as real outputs. It instances the sequencer RTL, so its power-down and wake-up
-sequence is the one that is synthesised. Read access is the sum of six stages, each
-a parameter.
+sequence is the one that is synthesised. It samples every input at the CLK rise
+with no hold check, so a system simulation with it does not show a write lost to
+WD changing too soon after the rise. Read access is the sum of six stages, each a
+parameter.
 
 .. list-table::
    :header-rows: 1

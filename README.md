@@ -251,7 +251,7 @@ The rows took 25.6 minutes and the faults 2.4 minutes after them.
 
 | port | direction | rail | function |
 |---|---|---|---|
-| CLK | in | VDDP, VDDAO | clock, every input is sampled at its rising edge |
+| CLK | in | VDDP, VDDAO | clock, every data, address and enable input is sampled at its rising edge and must stay stable until 1.0 ns after it |
 | WE, WA[3:0], WD[15:0] | in | VDDP | write enable, address and data |
 | RE, RA[3:0] | in | VDDP | read enable and address |
 | RD[15:0] | out | VDDP | read data, held through idle cycles, low while powered down |
