@@ -291,7 +291,9 @@ machine.
 `.ci/run` is what CI runs. It builds from source, draws the layouts, runs `make test`,
 then `signoff run` whole on `signoff/abalone_file.toml` and, once its 150 MHz march has
 started and memory is free, on one core each on `signoff/array.toml` and
-`signoff/read_decoder.toml`, and prints `signoff/pending`, which is empty.
+`signoff/read_decoder.toml`, and prints `signoff/pending`. That list holds the locked rows
+of the write decoder, the column periphery and the drawn macro, whose blocks are not
+drawn yet and whose configurations are not built.
 
 ## Layout of the repository
 
